@@ -1,0 +1,150 @@
+# ============================================================================
+# droq/post.py : bench post scripts printing sign-off figures
+# ============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+from droq import measure
+from droq.waveform import MeasurementError, read_wrdata
+
+MICRO = 1e6
+SETTLED_START = 12e-6
+UNBOOSTED_SETTLED_START = 32e-6
+REWAKE_SETTLED_START = 10e-6
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return folder
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def enable_edge(time, signals):
+    level = 0.5 * (signals["en"].max() + signals["en"].min())
+    return measure.edge_time(time, signals["en"], level)
+
+
+# ----------------------------------------------------------------------------
+# Wake-up
+# ----------------------------------------------------------------------------
+
+def report_wakeup(figures, prefix=""):
+    """Print the wake-up figures, leaving wakeup_us out when the envelope is unsettled."""
+    if figures["settled_envelope"]:
+        emit(prefix + "wakeup_us", figures["wakeup"] * MICRO)
+    else:
+        worst = 100 * max(figures["ripple_in_phase"], figures["ripple_quadrature"])
+        print(f"{prefix}wakeup not reported because the settled envelope moves {worst:.2f} % peak to peak")
+    emit(prefix + "ripple_pct", 100 * max(figures["ripple_in_phase"], figures["ripple_quadrature"]))
+
+
+def wakeup(folder, settled_start=SETTLED_START):
+    time, signals = read_wrdata(os.path.join(folder, "wakeup.txt"),
+                                ["en", "iout_i", "iout_q", "idd"])
+    start = enable_edge(time, signals)
+    figures = measure.wakeup(time, signals["iout_i"], signals["iout_q"], start,
+                             start + settled_start, time[-1])
+    report_wakeup(figures)
+    emit("freq_mhz", figures["frequency"] / MICRO)
+    emit("phase_dev_deg", figures["phase_deviation"])
+    emit("phase_error_deg", abs(figures["phase_deviation"]))
+    emit("amp_i_ua", figures["amplitude_in_phase"] * MICRO)
+    emit("amp_q_ua", figures["amplitude_quadrature"] * MICRO)
+    emit("thd_i_dbc", figures["thd_in_phase"])
+    emit("thd_q_dbc", figures["thd_quadrature"])
+    emit("peak_env_i_ua", figures["peak_in_phase"] * MICRO)
+    emit("peak_env_q_ua", figures["peak_quadrature"] * MICRO)
+    supply = -measure.mean_over(time, signals["idd"], figures["first"], figures["last"])
+    emit("idd_ua", supply * MICRO)
+
+
+# ----------------------------------------------------------------------------
+# Second wake-up after a short power-down
+# ----------------------------------------------------------------------------
+
+def rewake(folder):
+    time, signals = read_wrdata(os.path.join(folder, "rewake.txt"),
+                                ["en", "iout_i", "iout_q"])
+    level = 0.5 * (signals["en"].max() + signals["en"].min())
+    edges = measure.rising_crossings(time, signals["en"], level)
+    if len(edges) != 2:
+        raise MeasurementError(f"expected two enable edges, found {len(edges)}")
+    second = edges[1]
+    after = time >= second
+    figures = measure.wakeup(time[after], signals["iout_i"][after], signals["iout_q"][after],
+                             second, second + REWAKE_SETTLED_START, time[-1])
+    report_wakeup(figures)
+    emit("amp_i_ua", figures["amplitude_in_phase"] * MICRO)
+    emit("amp_q_ua", figures["amplitude_quadrature"] * MICRO)
+
+
+# ----------------------------------------------------------------------------
+# AGC step
+# ----------------------------------------------------------------------------
+
+def agc_step(folder):
+    """Overshoot after a +5 % and a -5 % step of iref, as a share of each amplitude step."""
+    time, signals = read_wrdata(os.path.join(folder, "agc_step.txt"),
+                                ["en", "iref_step", "iout_i", "iout_q"])
+    step = signals["iref_step"]
+    level = 0.5 * (step.max() + step.min())
+    up = measure.rising_crossings(time, step, level)
+    down = measure.rising_crossings(time, -step, -level)
+    if len(up) != 1 or len(down) != 1 or not up[0] < down[0]:
+        raise MeasurementError("expected one step up of iref followed by one step down")
+    up, down = up[0], down[0]
+
+    start = enable_edge(time, signals)
+    rate, _ = measure.frequency(time, signals["iout_i"], up - 4e-6, up)
+    worst = {}
+    for name in ("iout_i", "iout_q"):
+        centres, amplitudes = measure.envelope(time, signals[name], rate, start, time[-1])
+
+        # keep windows that straddle a step out of the levels
+        guard = 0.5 / rate
+        settled_before = amplitudes[(centres > up - 2e-6) & (centres < up - guard)]
+        if len(settled_before) < 4:
+            raise MeasurementError("too few envelope points before the step")
+        before = settled_before.mean()
+        rise, after = measure.step_overshoot(centres, amplitudes, up, down - guard, before)
+        fall, _ = measure.step_overshoot(centres, amplitudes, down, time[-1], after)
+        worst[name] = (rise, fall, before, after)
+
+    rise = max(value[0] for value in worst.values())
+    fall = max(value[1] for value in worst.values())
+    emit("overshoot_up_pct", rise)
+    emit("overshoot_down_pct", fall)
+    emit("overshoot_pct", max(rise, fall))
+    emit("step_pct", 100 * (worst["iout_i"][3] / worst["iout_i"][2] - 1))
+
+
+def unboosted(folder):
+    """The wake-up bench with boost_dis high, run for 40 us."""
+    wakeup(folder, UNBOOSTED_SETTLED_START)
+
+
+BENCHES = {"wakeup": wakeup, "unboosted": unboosted, "rewake": rewake, "agc_step": agc_step}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m droq.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[arguments[0]](run_folder())
+    except MeasurementError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,243 @@
+* ============================================================================
+* droq_bias.spice : bias mirror bank, vr replica, enable and ready
+* ============================================================================
+
+.subckt droq_bias vdd vss en boost_dis iref ibf ibb iref2 ibd iba vr pd ready kick iout_i iout_q
+
+* ----------------------------------------------------------------------------
+* Enable logic
+* ----------------------------------------------------------------------------
+
+* en buffer, run and pd
+XL1P enb   en    vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ L 0.35 keeps power-down leakage at pA
+XL1N enb   en    vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL2P run   enb   vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL2N run   enb   vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL3P pd    run   vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives every block
+XL3N pd    run   vss vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* boost enable, high with run and boost_dis low
+XL4P bor   boost_dis vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XL5P bon   enb   bor vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XL4N bon   boost_dis vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL5N bon   enb   vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Ready delay, an eighth of a mirror unit charging a MIM capacitor. The small
+* device keeps the drain swing of the delay node from kicking pgate.
+XDP  delay pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.6 uA, stops once delay reaches vdd
+XDC  delay vss   sky130_fd_pr__cap_mim_m3_1 W=15 L=15                                             $ 0.46 pF, 0.3 to 0.5 us with the mirror start-up
+XDN  delay enb   vss vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset in power-down
+
+* ready gate, falls with en at once
+XL7P delayb delay vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL7N delayb delay vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL8P rdor  delayb vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XL9P rdy   enb   rdor vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XL8N rdy   delayb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL9N rdy   enb   vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ready buffer
+XL10P readyb rdy  vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL10N readyb rdy  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL11P ready readyb vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL11N ready readyb vss vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* kick buffer, separate so the kick edge does not load ready
+XL12P kickb rdy   vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL12N kickb rdy   vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL13P kick  kickb vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XL13N kick  kickb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* settle window, from enable until ready has risen
+XL14P stor  ready vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XL15P settle enb  stor vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XL14N settle ready vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL15N settle enb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* Reference mirror, NMOS side
+* ----------------------------------------------------------------------------
+
+* reference diode, never gated so the bench source, not vdd, feeds it in power-down
+XR1  iref  iref  vss vss sky130_fd_pr__nfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ two 5 uA units, pin near 0.63 V
+XR2  iref  iref  vss vss sky130_fd_pr__nfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Legs are gated by drain switches, so iref keeps its gate charge through
+* power-down and the mirror starts without a dip on the reference.
+
+* PMOS feed leg, 10 uA
+XSF  pgate run   fdrain vss sky130_fd_pr__nfet_01v8 W=2  L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF1  fdrain iref vss vss sky130_fd_pr__nfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XF2  fdrain iref vss vss sky130_fd_pr__nfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* I_B sink, one unit against the two of I_F, off with boost_dis or in power-down
+XSB  ibb   bon   bdrain vss sky130_fd_pr__nfet_01v8 W=2   L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB1  bdrain iref vss vss sky130_fd_pr__nfet_01v8 W=16  L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ----------------------------------------------------------------------------
+* Reference mirror, PMOS side
+* ----------------------------------------------------------------------------
+
+* PMOS diode and its power-down pull-up (unit W/L 16/2 at 5 uA)
+XP1  pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP2  pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSP1 pgate run   vdd vdd sky130_fd_pr__pfet_01v8 W=1    L=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* I_F, 10 uA
+XO1  ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO2  ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* iref2, 20 uA
+XO3  iref2 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO4  iref2 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO5  iref2 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO6  iref2 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ibd, 10 uA
+XO7  ibd   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO8  ibd   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* iba, 5 uA
+XO9  iba   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ----------------------------------------------------------------------------
+* vr replica
+* ----------------------------------------------------------------------------
+
+* Two copies of the core's input device at 12.5 uA each halve the output
+* impedance. The triode device under each takes the place of the core's tail
+* at about 0.4 V, and its gate at vr cancels most of the threshold shift over
+* the corners.
+XV1  vmain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 25 uA feed
+XV2  vmain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XV3  vmain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XV4  vmain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XV5  vmain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XA1  vmain vmain tail vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA2  vmain vmain tail vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT1  tail  vmain foot vss sky130_fd_pr__nfet_01v8 W=1    L=3    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2  tail  vmain foot vss sky130_fd_pr__nfet_01v8 W=1    L=3    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVS  foot  run   vss  vss sky130_fd_pr__nfet_01v8 W=8    L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* The replica joins vr only once its feed is up, so the held vr sees no dip
+* or bump while the gate lines start.
+XVJ  vr    senseb vmain vdd sky130_fd_pr__pfet_01v8 W=8  L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* feed sense, trips at about 65 % of the unit current
+XFS1 sense pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFS2 sense iref  vss vss sky130_fd_pr__nfet_01v8 W=1.3  L=4    ad=0.38 as=0.38 pd=3.18 ps=3.18
+XFS3 sense enb   vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL17P senseb sense vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL17N senseb sense vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Start-up pull-down. It drags pgate from vdd until the feed sense trips, so
+* the long-channel gate line settles in tens of ns.
+XK1  pgate senseb kmid  vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XK2  kmid  run    vss   vss sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vr decoupling
+XVC  vr    vss   sky130_fd_pr__cap_mim_m3_1 W=31 L=31   $ 2 pF, holds vr through the boost turn-off
+
+* ----------------------------------------------------------------------------
+* vr settle boost
+* ----------------------------------------------------------------------------
+
+* Six more copies at the same current density, on only between enable and
+* ready, move the two 10 pF z nodes to the replica level before the clamps
+* open. Their feed gate line is switched onto pgate, not fed from a leg of its
+* own, because a leg drain switching on iref kicked every mirror output. The
+* unit joins vr with the main replica and is cut off by one switch as settle
+* falls, so no current step reaches vr.
+XSG  pgate settle pgs  vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pass switch, gate line only
+XSP2 pgs   settle vdd vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XW1   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW2   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW3   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW4   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW5   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW6   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW7   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW8   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW9   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW10  vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW11  vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW12  vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW13  vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW14  vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW15  vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBA1 vboost vboost btail vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBA2 vboost vboost btail vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBA3 vboost vboost btail vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBA4 vboost vboost btail vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBA5 vboost vboost btail vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBA6 vboost vboost btail vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBT1 btail vboost bfoot vss sky130_fd_pr__nfet_01v8 W=1    L=3    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBT2 btail vboost bfoot vss sky130_fd_pr__nfet_01v8 W=1    L=3    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBT3 btail vboost bfoot vss sky130_fd_pr__nfet_01v8 W=1    L=3    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBT4 btail vboost bfoot vss sky130_fd_pr__nfet_01v8 W=1    L=3    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBT5 btail vboost bfoot vss sky130_fd_pr__nfet_01v8 W=1    L=3    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBT6 btail vboost bfoot vss sky130_fd_pr__nfet_01v8 W=1    L=3    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBS  bfoot settle vss  vss sky130_fd_pr__nfet_01v8 W=24   L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ same drop per copy as XVS
+
+* boost join, on while settle is high and the feed is up
+XL19P bjoinb settle vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL20P bjoinb sense  vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL19N bjoinb settle bjm vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL20N bjm    sense  vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XBJ  vr    bjoinb vboost vdd sky130_fd_pr__pfet_01v8 W=8  L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Discharge of the boost node once settle falls. Left floating, the node was
+* kicked above vdd by the feed and the join edge, and the join switch leaked
+* it back into vr.
+XL21P settleb settle vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL21N settleb settle vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBD  vboost settleb vss vss sky130_fd_pr__nfet_01v8 W=1   L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* vr power-down divider (twelve 400 kohm segments, 4.8 Mohm)
+* ----------------------------------------------------------------------------
+
+* Left ungated on purpose. It is the one branch that holds vr, and with it the
+* clamped z nodes, near the operating level between bursts.
+XDV1  vdd  dv1  vss sky130_fd_pr__res_high_po W=0.35 L=400
+XDV2  dv1  dv2  vss sky130_fd_pr__res_high_po W=0.35 L=400
+XDV3  dv2  dv3  vss sky130_fd_pr__res_high_po W=0.35 L=400
+XDV4  dv3  vr   vss sky130_fd_pr__res_high_po W=0.35 L=400
+XDV5  vr   dv5  vss sky130_fd_pr__res_high_po W=0.35 L=400
+XDV6  dv5  dv6  vss sky130_fd_pr__res_high_po W=0.35 L=400
+XDV7  dv6  dv7  vss sky130_fd_pr__res_high_po W=0.35 L=400
+XDV8  dv7  dv8  vss sky130_fd_pr__res_high_po W=0.35 L=400
+XDV9  dv8  dv9  vss sky130_fd_pr__res_high_po W=0.35 L=400
+XDV10 dv9  dv10 vss sky130_fd_pr__res_high_po W=0.35 L=400
+XDV11 dv10 dv11 vss sky130_fd_pr__res_high_po W=0.35 L=400
+XDV12 dv11 vss  vss sky130_fd_pr__res_high_po W=0.35 L=400
+
+* ----------------------------------------------------------------------------
+* Output DC level
+* ----------------------------------------------------------------------------
+
+* Kept connected in power-down, so the electrode capacitor stays near the held
+* vr between bursts and the next burst starts without a DC step.
+XDI  iout_i vr  vss sky130_fd_pr__res_high_po W=0.35 L=240  $ 200 kohm or more at the low corner
+XDQ  iout_q vr  vss sky130_fd_pr__res_high_po W=0.35 L=240
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+
+CW1   en     vss 20f   $ estimated wire load
+CW2   iref   vss 20f   $ estimated wire load
+CW3   pgate  vss 30f   $ estimated wire load
+CW4   ibf    vss 50f   $ estimated wire load
+CW5   ibb    vss 50f   $ estimated wire load
+CW6   iref2  vss 50f   $ estimated wire load
+CW7   ibd    vss 50f   $ estimated wire load
+CW8  iba    vss 50f   $ estimated wire load
+CW9  vr     vss 100f  $ estimated wire load
+CW10 pd     vss 100f  $ estimated wire load
+CW11 ready  vss 50f   $ estimated wire load
+CW12 kick   vss 20f   $ estimated wire load
+CW13 boost_dis vss 20f  $ estimated wire load
+CW14 pgs    vss 20f   $ estimated wire load
+
+.ends droq_bias
