@@ -60,9 +60,10 @@ XCR8   vr   vss  sky130_fd_pr__cap_mim_m3_1 W=34.8 L=34.8
 * Start-up
 * ----------------------------------------------------------------------------
 
-* clamps hold z at vr until ready
-XMK1   z1   ready vr  vdd  sky130_fd_pr__pfet_01v8 W=2    L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMK2   z2   ready vr  vdd  sky130_fd_pr__pfet_01v8 W=2    L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Clamps hold z at vr until ready. At slow_cold the gate sees only 0.2 V of
+* overdrive, and a 2 um clamp let the powering CDTAs pull z 60 mV away.
+XMK1   z1   ready vr  vdd  sky130_fd_pr__pfet_01v8 W=20   L=0.35 ad=5.8  as=5.8  pd=40.6 ps=40.6   $ 2 kohm at slow_cold
+XMK2   z2   ready vr  vdd  sky130_fd_pr__pfet_01v8 W=20   L=0.35 ad=5.8  as=5.8  pd=40.6 ps=40.6
 
 * kick, about 15 % of the settled z swing from one full-swing edge
 XCK    kick z1   sky130_fd_pr__cap_mim_m3_1 W=5.6  L=5.6

@@ -384,11 +384,11 @@ CWER   err   vss   20f                                                          
 * Boost steering
 * ----------------------------------------------------------------------------
 
-* I_B mirror, halved so the boosted growth stays near 0.1 omega0
+* I_B mirror at 0.3, so the boosted growth stays near 0.07 omega0
 XBBD1  ibb   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=8    L=1    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ wide so the tail keeps saturation at slow_cold
 XBBD2  ibb   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=8    L=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 XBBZ   ibb   pdb   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XBBT   bst   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=8    L=1    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 2.5 uA
+XBBT   bst   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=4.8  L=1    ad=1.39  as=1.39  pd=10.18 ps=10.18 $ 1.5 uA
 
 * Level shifters. The vr shifter is stronger so the steering centre falls
 * near err = vr + 220 mV, about 13 uA, and the boost is off at the target.
