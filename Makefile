@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test pytest signoff unboosted crossings clean
+.PHONY: all deps sim test pytest signoff unboosted clean
 
 all: test
 
@@ -14,19 +14,22 @@ all: test
 # Design runs
 # ----------------------------------------------------------------------------
 
-sim:
-	signoff sim signoff/droq.toml wakeup --corner typical
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-unboosted:
-	signoff sim signoff/droq.toml unboosted --corner typical
-	signoff sim signoff/droq.toml unboosted --corner slow_cold
-	signoff sim signoff/droq.toml unboosted --corner fast_hot
+sim: deps
+	signoff sim signoff/droq.toml wakeup --corner typical --samples 0
+
+unboosted: deps
+	signoff sim runs/unboosted.toml unboosted --corner typical --samples 0
+	signoff sim runs/unboosted.toml unboosted --corner slow_cold --samples 0
+	signoff sim runs/unboosted.toml unboosted --corner fast_hot --samples 0
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: pytest signoff
+test: deps pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

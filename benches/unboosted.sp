@@ -43,11 +43,13 @@ Cdemod_q   iout_q   0        2p
 
 .control
 set num_threads=1
-save v(en) i(Vmeter_i) i(Vmeter_q) i(Vdd) v(xdroq.vr) v(xdroq.ibc)
+save v(en) i(Vmeter_i) i(Vmeter_q) i(Vdd) v(xdroq.vr) v(xdroq.ibc) v(xdroq.xagc.ctl)
 tran 2n 40.2u 0 2n
 wrdata wakeup.txt v(en) i(Vmeter_i) i(Vmeter_q) i(Vdd)
 meas tran vr_v avg v(xdroq.vr) from=32.2u to=40.2u
 meas tran ibc_line_v avg v(xdroq.ibc) from=32.2u to=40.2u
+* AGC control node, against its preset and its floor
+meas tran agc_ctl_v avg v(xdroq.xagc.ctl) from=32.2u to=40.2u
 .endc
 
 .end

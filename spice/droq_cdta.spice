@@ -2,11 +2,6 @@
 * droq_cdta.spice : current differencing transconductance amplifier
 * ============================================================================
 
-* x and xb are the two drains of the main transconductor. x carries the
-* in-phase current of z; droq_core routes the pair into the next CDTA's p and
-* n inputs, so the tail current cancels in the difference and the full device
-* gm reaches the next z node without a folding stage.
-
 .subckt droq_cdta vdd vss p n z zo zd x xb vr ibf ibc pd
 
 * ----------------------------------------------------------------------------
@@ -75,7 +70,10 @@ XMDC2  zd   vr   zdc  vss  sky130_fd_pr__nfet_01v8 W=8    L=0.5  ad=2.32 as=2.32
 * Transconductors
 * ----------------------------------------------------------------------------
 
-* main, gm = omega0 C
+* Main, gm = omega0 C. x and xb are its two drains. droq_core routes them
+* into the next CDTA's p and n inputs, so the tail current cancels in the
+* difference and the full device gm reaches the next z node without a
+* folding stage.
 XMA1   x    z    sm   vss  sky130_fd_pr__nfet_01v8 W=3    L=1    ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 126 uS at 12.5 uA
 XMA2   xb   vr   sm   vss  sky130_fd_pr__nfet_01v8 W=3    L=1    ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMAT1  sm   ibf  vss  vss  sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58   $ five units, 25 uA
