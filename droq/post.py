@@ -102,19 +102,24 @@ def agc_step(folder):
         raise MeasurementError("expected one step up of iref followed by one step down")
     up, down = up[0], down[0]
 
+    # I_F follows iref, so the frequency moves with each step. Each interval
+    # gets an envelope at its own frequency, and no window straddles a step.
     start = enable_edge(time, signals)
-    rate, _ = measure.frequency(time, signals["iout_i"], up - 4e-6, up)
+    intervals = ((start, up), (up, down), (down, time[-1]))
     worst = {}
     for name in ("iout_i", "iout_q"):
-        centres, amplitudes = measure.envelope(time, signals[name], rate, start, time[-1])
+        pieces = []
+        for first, last in intervals:
+            rate, _ = measure.frequency(time, signals[name], max(first, last - 4e-6), last)
+            pieces.append(measure.envelope(time, signals[name], rate, first, last))
+        centres = np.concatenate([piece[0] for piece in pieces])
+        amplitudes = np.concatenate([piece[1] for piece in pieces])
 
-        # keep windows that straddle a step out of the levels
-        guard = 0.5 / rate
-        settled_before = amplitudes[(centres > up - 2e-6) & (centres < up - guard)]
+        settled_before = amplitudes[(centres > up - 2e-6) & (centres < up)]
         if len(settled_before) < 4:
             raise MeasurementError("too few envelope points before the step")
         before = settled_before.mean()
-        rise, after = measure.step_overshoot(centres, amplitudes, up, down - guard, before)
+        rise, after = measure.step_overshoot(centres, amplitudes, up, down, before)
         fall, _ = measure.step_overshoot(centres, amplitudes, down, time[-1], after)
         worst[name] = (rise, fall, before, after)
 

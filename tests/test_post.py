@@ -119,3 +119,20 @@ def test_agc_step_takes_the_worst_step(tmp_path, monkeypatch, capsys, overshoot_
     assert figures["overshoot_down_pct"] == pytest.approx(15.0, abs=2.5)
     assert figures["overshoot_pct"] == pytest.approx(25.0, abs=2.5)
     assert figures["step_pct"] == pytest.approx(5.0, abs=0.3)
+
+
+def test_agc_step_follows_the_frequency_of_each_interval(tmp_path, monkeypatch, capsys):
+    # the frequency rises 2.5 % with iref, as it does with I_F in the circuit
+    time = time_axis(22e-6)
+    iref = np.where((time >= 10e-6) & (time < 16e-6), 10.5e-6, 10e-6)
+    rate = np.where(iref > 10.2e-6, 1.025, 1.0) * OMEGA
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))))
+    shape = step_shape(time, 0.20, 0.10)
+    columns = [enable(time, 0.2e-6), iref,
+               20e-6 * shape * np.cos(phase), 20e-6 * shape * np.sin(phase)]
+    write_wrdata(tmp_path / "agc_step.txt", time, columns)
+    status, figures = run_post(monkeypatch, capsys, tmp_path, "agc_step")
+    assert status == 0
+    assert figures["overshoot_up_pct"] == pytest.approx(20.0, abs=2.5)
+    assert figures["overshoot_down_pct"] == pytest.approx(10.0, abs=2.5)
+    assert figures["step_pct"] == pytest.approx(5.0, abs=0.3)
