@@ -89,7 +89,7 @@ budget. All figures are from the schematic.
        of the target up to the target.
      - agc_step row; peak envelope printed by wakeup
      - Open: peak envelope 21.3 uA, 21.7 uA, 21.2 uA, but the agc_step row
-       reads 32 %, 44 % and 41 % (pending).
+       reads 11 %, 48 % and 66 % (pending).
    * - R9
      - H
      - A gated iref path lets the bench source push the pin into a junction.
@@ -126,7 +126,8 @@ budget. All figures are from the schematic.
      - agc_step steps iref inside its own wake-up run; the unboosted run is
        outside CI.
      - CI wall time
-     - The longest run (wakeup, 20 us) takes about 45 s of CPU.
+     - The longest run (wakeup, 20 us) takes about 45 s of CPU. A whole CI
+       run took 7.5 min on 8 cores.
 
 2. Second review
 ----------------
@@ -167,7 +168,8 @@ Each was run on the shortest bench that shows it.
        step, for a step up and a step down. The boost taper was widened and
        I_B reduced to 1.5 uA, which removed a limit cycle seen in the first
        closed-loop runs.
-     - Still open: the row reads 32 % to 44 % (pending agc_overshoot).
+     - Still open: the row reads 11 %, 48 % and 66 % (pending
+       agc_overshoot).
    * - 5
      - The frequency holds only because the corners pair temperature with the
        capacitor corner.

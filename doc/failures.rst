@@ -129,3 +129,14 @@ with its cause and its fix. All were seen on the schematic in ngspice.
 5.6 Boost tail out of saturation at slow_cold
    It delivered 2.2 uA at full boost. The tail was widened and the level
    shifters lengthened.
+
+6. Measurements
+---------------
+
+6.1 Step overshoot read at the wrong frequency
+   I_F is mirrored from iref, so a 5 % step of iref moves the oscillation
+   frequency by about 2.5 %. The agc_step envelope was fitted at the frequency
+   measured before the step, and the one-period fit then beat against the new
+   frequency, which read as 30 % to 40 % of overshoot. Each interval between
+   steps now gets its envelope at its own frequency, and a test with a 2.5 %
+   frequency step covers it.

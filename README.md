@@ -60,7 +60,7 @@ yet, so no figure is from an extracted layout. The mismatch figure comes from
 | Power-down current | at most 1 uA | | | 0.456 uA | powerdown |
 | Frequency | 1.94 to 2.06 MHz at typical, 1.70 to 2.30 MHz | 2.026 MHz | 1.977 MHz | 2.073 MHz | wakeup |
 | Input loop phase margin | at least 45 deg | 58.6 deg | 57.8 deg | 80.6 deg | cdta_loop |
-| AGC overshoot | at most 30 % | 32 % | 44 % | 41 % | agc_step |
+| AGC overshoot | at most 30 % | 11 % | 48 % | 66 % | agc_step |
 | Second wake-up | at most 6 us | 4.24 us | 5.87 us | 4.11 us | rewake |
 | Detector reading at 20 uA | within 5 % | -2.0 % | -2.3 % | -1.9 % | detector |
 
