@@ -36,14 +36,14 @@ def enable_edge(time, signals):
 # Wake-up
 # ----------------------------------------------------------------------------
 
-def report_wakeup(figures, prefix=""):
+def report_wakeup(figures):
     """Print the wake-up figures, leaving wakeup_us out when the envelope is unsettled."""
+    ripple = 100 * max(figures["ripple_in_phase"], figures["ripple_quadrature"])
     if figures["settled_envelope"]:
-        emit(prefix + "wakeup_us", figures["wakeup"] * MICRO)
+        emit("wakeup_us", figures["wakeup"] * MICRO)
     else:
-        worst = 100 * max(figures["ripple_in_phase"], figures["ripple_quadrature"])
-        print(f"{prefix}wakeup not reported because the settled envelope moves {worst:.2f} % peak to peak")
-    emit(prefix + "ripple_pct", 100 * max(figures["ripple_in_phase"], figures["ripple_quadrature"]))
+        print(f"wakeup not reported because the settled envelope moves {ripple:.2f} % peak to peak")
+    emit("ripple_pct", ripple)
 
 
 def wakeup(folder, settled_start=SETTLED_START):
