@@ -48,7 +48,7 @@ XMB10 tref   tref   vss vss sky130_fd_pr__nfet_01v8 W=2    L=2    nf=2 ad=0.58 a
 * OTA, folded cascode
 * ----------------------------------------------------------------------------
 
-* The tail is only 0.1 uA, so the full output current is 0.1 uA and C_agc
+* The tail is only 25 nA, so the full output current is 25 nA and C_agc
 * stays small. The inputs sit near 1.2 V, which leaves no room for a mirror
 * load on the input drains at 1.62 V, hence the fold.
 
@@ -64,9 +64,10 @@ XM5   fc     vcp    fa  vdd sky130_fd_pr__pfet_01v8 W=1    L=1    ad=0.29 as=0.2
 XM6   ctl    vcp    fb  vdd sky130_fd_pr__pfet_01v8 W=1    L=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * The bottom mirror returns to vcp instead of vss, so ctl cannot fall below
-* vcp. vcp sits about one XMO Vsg at 13 to 17 uA below vdd at every corner,
-* which caps I_C without integrator wind-up. XM8 leaves saturation above
-* about 3.5 uA of I_C, so the OTA gain falls off towards the ceiling.
+* vcp. vcp sits a little more than one PMOS Vsg below vdd at every corner,
+* which caps I_C well above its balance without integrator wind-up. XM8
+* leaves saturation as ctl nears vcp, so the OTA gain falls off towards the
+* ceiling.
 XM7   fc     fc     vcp vss sky130_fd_pr__nfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long L for output resistance
 XM8   ctl    fc     vcp vss sky130_fd_pr__nfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
