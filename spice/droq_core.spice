@@ -30,7 +30,7 @@ XMCO   ibc  pd   vss  vss  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29
 XCDTA1 vdd vss x2b x2 z1 iout_i zd_i x1 x1b vr ibf ibc pd droq_cdta
 XCDTA2 vdd vss x1 x1b z2 iout_q zd_q x2 x2b vr ibf ibc pd droq_cdta
 
-* z capacitors, four 2.5 pF units each
+* z capacitors, four 2.3 pF units each
 XC11   z1   vss  sky130_fd_pr__cap_mim_m3_1 W=34.1 L=34.1
 XC12   z1   vss  sky130_fd_pr__cap_mim_m3_1 W=34.1 L=34.1
 XC13   z1   vss  sky130_fd_pr__cap_mim_m3_1 W=34.1 L=34.1
@@ -46,7 +46,7 @@ XC24   z2   vss  sky130_fd_pr__cap_mim_m3_1 W=34.1 L=34.1
 
 * The output DC resistors return the 2 MHz output swing into vr, and its
 * 14 kohm source turned that into 2.7 mV of ripple on the transconductors'
-* reference, worth a degree of quadrature. Eight units hold it near 0.7 mV.
+* reference, worth a degree of quadrature. Eight units hold it near 0.8 mV.
 XCR1   vr   vss  sky130_fd_pr__cap_mim_m3_1 W=34.8 L=34.8
 XCR2   vr   vss  sky130_fd_pr__cap_mim_m3_1 W=34.8 L=34.8
 XCR3   vr   vss  sky130_fd_pr__cap_mim_m3_1 W=34.8 L=34.8
