@@ -104,15 +104,26 @@ def step_shape(time, up_overshoot, down_overshoot):
     return 1.0 + response(10e-6, 0.05, up_overshoot) + response(16e-6, -0.05, down_overshoot)
 
 
+def agc_step_run(folder, overshoot_i, overshoot_q, frequency_step=1.0):
+    """Write an agc_step run whose iref steps +5 % at 10 us and back at 16 us.
+
+    The frequency moves by frequency_step while iref is high, as it does with
+    I_F in the circuit.
+    """
+    time = time_axis(22e-6)
+    iref = np.where((time >= 10e-6) & (time < 16e-6), 10.5e-6, 10e-6)
+    rate = np.where(iref > 10.2e-6, frequency_step, 1.0) * OMEGA
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))))
+    columns = [enable(time, 0.2e-6), iref,
+               20e-6 * step_shape(time, *overshoot_i) * np.cos(phase),
+               20e-6 * step_shape(time, *overshoot_q) * np.sin(phase)]
+    write_wrdata(folder / "agc_step.txt", time, columns)
+
+
 @pytest.mark.parametrize("overshoot_i, overshoot_q", [((0.25, 0.05), (0.10, 0.15)),
                                                       ((0.10, 0.15), (0.25, 0.05))])
 def test_agc_step_takes_the_worst_step(tmp_path, monkeypatch, capsys, overshoot_i, overshoot_q):
-    time = time_axis(22e-6)
-    iref = np.where((time >= 10e-6) & (time < 16e-6), 10.5e-6, 10e-6)
-    columns = [enable(time, 0.2e-6), iref,
-               20e-6 * step_shape(time, *overshoot_i) * np.cos(OMEGA * time),
-               20e-6 * step_shape(time, *overshoot_q) * np.sin(OMEGA * time)]
-    write_wrdata(tmp_path / "agc_step.txt", time, columns)
+    agc_step_run(tmp_path, overshoot_i, overshoot_q)
     status, figures = run_post(monkeypatch, capsys, tmp_path, "agc_step")
     assert status == 0
     assert figures["overshoot_up_pct"] == pytest.approx(25.0, abs=2.5)
@@ -122,15 +133,7 @@ def test_agc_step_takes_the_worst_step(tmp_path, monkeypatch, capsys, overshoot_
 
 
 def test_agc_step_follows_the_frequency_of_each_interval(tmp_path, monkeypatch, capsys):
-    # the frequency rises 2.5 % with iref, as it does with I_F in the circuit
-    time = time_axis(22e-6)
-    iref = np.where((time >= 10e-6) & (time < 16e-6), 10.5e-6, 10e-6)
-    rate = np.where(iref > 10.2e-6, 1.025, 1.0) * OMEGA
-    phase = np.concatenate(([0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))))
-    shape = step_shape(time, 0.20, 0.10)
-    columns = [enable(time, 0.2e-6), iref,
-               20e-6 * shape * np.cos(phase), 20e-6 * shape * np.sin(phase)]
-    write_wrdata(tmp_path / "agc_step.txt", time, columns)
+    agc_step_run(tmp_path, (0.20, 0.10), (0.20, 0.10), frequency_step=1.025)
     status, figures = run_post(monkeypatch, capsys, tmp_path, "agc_step")
     assert status == 0
     assert figures["overshoot_up_pct"] == pytest.approx(20.0, abs=2.5)
