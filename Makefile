@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim test pytest signoff unboosted clean
+.PHONY: all deps sim test pytest signoff unboosted crossings first-power-up clean
 
 all: test
 
@@ -24,6 +24,13 @@ unboosted: deps
 	signoff sim runs/unboosted.toml unboosted --corner typical --samples 0
 	signoff sim runs/unboosted.toml unboosted --corner slow_cold --samples 0
 	signoff sim runs/unboosted.toml unboosted --corner fast_hot --samples 0
+
+crossings: deps
+	signoff sim runs/crossings.toml cdta_loop detector agc_block bias_block wakeup -j 2 --out build/crossings
+
+first-power-up: deps
+	signoff sim runs/first_power_up.toml electrode_charge --corner typical -j 1 --out build/first_power_up/charge
+	signoff sim runs/first_power_up.toml first_power_up --corner typical --at electrode_v=0,0.6,0.9 -j 2 --out build/first_power_up/wakeup
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
