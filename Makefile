@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim test pytest signoff unboosted clean
+.PHONY: all deps sim test pytest signoff unboosted margins clean
 
 all: test
 
@@ -24,6 +24,9 @@ unboosted: deps
 	signoff sim runs/unboosted.toml unboosted --corner typical --samples 0
 	signoff sim runs/unboosted.toml unboosted --corner slow_cold --samples 0
 	signoff sim runs/unboosted.toml unboosted --corner fast_hot --samples 0
+
+margins:
+	signoff sim runs/core_margins.toml core_margins --corner slow_cold --samples 0 --schematic
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -14,6 +14,7 @@ MICRO = 1e6
 SETTLED_START = 12e-6
 UNBOOSTED_SETTLED_START = 32e-6
 REWAKE_SETTLED_START = 10e-6
+CORE_SETTLED_START = 11.6e-6
 
 
 def run_folder():
@@ -136,7 +137,37 @@ def unboosted(folder):
     wakeup(folder, UNBOOSTED_SETTLED_START)
 
 
-BENCHES = {"wakeup": wakeup, "unboosted": unboosted, "rewake": rewake, "agc_step": agc_step}
+# ----------------------------------------------------------------------------
+# Core alone
+# ----------------------------------------------------------------------------
+
+def core(folder):
+    """Settled quadrature of the core on fixed bias currents, timed from ready.
+
+    With I_C fixed the amplitude is set by the condition pair alone, so a
+    phase figure is given only once both envelopes have stopped moving.
+    """
+    time, signals = read_wrdata(os.path.join(folder, "core.txt"),
+                                ["ready", "iout_i", "iout_q"])
+    level = 0.5 * (signals["ready"].max() + signals["ready"].min())
+    start = measure.edge_time(time, signals["ready"], level)
+    figures = measure.wakeup(time, signals["iout_i"], signals["iout_q"], start,
+                             start + CORE_SETTLED_START, time[-1])
+    ripple = 100 * max(figures["ripple_in_phase"], figures["ripple_quadrature"])
+    emit("ripple_pct", ripple)
+    if not figures["settled_envelope"]:
+        raise MeasurementError(f"the settled envelope moves {ripple:.2f} % peak to peak")
+    emit("phase_dev_deg", figures["phase_deviation"])
+    emit("phase_error_deg", abs(figures["phase_deviation"]))
+    emit("freq_mhz", figures["frequency"] / MICRO)
+    emit("amp_i_ua", figures["amplitude_in_phase"] * MICRO)
+    emit("amp_q_ua", figures["amplitude_quadrature"] * MICRO)
+    emit("thd_i_dbc", figures["thd_in_phase"])
+    emit("thd_q_dbc", figures["thd_quadrature"])
+
+
+BENCHES = {"wakeup": wakeup, "unboosted": unboosted, "rewake": rewake, "agc_step": agc_step,
+           "core": core}
 
 
 def main(arguments):

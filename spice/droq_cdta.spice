@@ -84,11 +84,12 @@ XMAT5  sm   ibf  vss  vss  sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58 as=0.58
 
 * Loss gL, from I_F, into n. Keep this pair more linear than the condition
 * pair: when it compressed first, the loss fell with amplitude and the
-* oscillator held twice its target amplitude at the preset I_C.
-XML1   n    z    sl   vss  sky130_fd_pr__nfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58   $ Vov near 0.4 V
-XML2   p    vr   sl   vss  sky130_fd_pr__nfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLT1  sl   ibf  vss  vss  sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58   $ two units, 10 uA
-XMLT2  sl   ibf  vss  vss  sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+* oscillator held twice its target amplitude at the preset I_C. At Vov 0.4 V
+* on two tail units the tail sat in triode at slow_cold and the loss moved
+* with z. One unit and L=5 keep gL and leave the tail 0.14 V over Vdsat.
+XML1   n    z    sl   vss  sky130_fd_pr__nfet_01v8 W=2    L=5    ad=0.58 as=0.58 pd=4.58 ps=4.58   $ Vov near 0.2 V
+XML2   p    vr   sl   vss  sky130_fd_pr__nfet_01v8 W=2    L=5    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLT   sl   ibf  vss  vss  sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58   $ one unit, 5 uA
 
 * condition gC, from I_C, into p
 XMC1   p    z    sc   vss  sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58   $ weak inversion, compresses first
