@@ -3,10 +3,11 @@
 # ============================================================================
 
 PYTHON  ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim test pytest signoff unboosted margins clean
+.PHONY: all deps sim test pytest signoff unboosted margins layout plot-layout clean
 
 all: test
 
@@ -29,6 +30,21 @@ margins:
 	signoff sim runs/core_margins.toml core_margins --corner slow_cold --samples 0 --schematic
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/droq_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/droq_core.tcl < /dev/null \
+		> build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/droq_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+plot-layout: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/droq_core.gds \
+		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/droq_core_layout.png
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -37,7 +53,7 @@ test: deps pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(RUNS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -145,18 +145,25 @@ def core(folder):
     """Settled quadrature of the core on fixed bias currents, timed from ready.
 
     With I_C fixed the amplitude is set by the condition pair alone, so a
-    phase figure is given only once both envelopes have stopped moving.
+    phase figure is given only once both envelopes have stopped moving. The
+    envelope is sampled once a period: at this amplitude the harmonics make
+    a quarter-period stride read a steady sine as 2 % of ripple.
     """
     time, signals = read_wrdata(os.path.join(folder, "core.txt"),
                                 ["ready", "iout_i", "iout_q"])
     level = 0.5 * (signals["ready"].max() + signals["ready"].min())
     start = measure.edge_time(time, signals["ready"], level)
-    figures = measure.wakeup(time, signals["iout_i"], signals["iout_q"], start,
-                             start + CORE_SETTLED_START, time[-1])
-    ripple = 100 * max(figures["ripple_in_phase"], figures["ripple_quadrature"])
-    emit("ripple_pct", ripple)
-    if not figures["settled_envelope"]:
-        raise MeasurementError(f"the settled envelope moves {ripple:.2f} % peak to peak")
+    figures = measure.settled(time, signals["iout_i"], signals["iout_q"],
+                              start + CORE_SETTLED_START, time[-1])
+    ripple = 0.0
+    for name in ("in_phase", "quadrature"):
+        values = signals["iout_i" if name == "in_phase" else "iout_q"]
+        _, amplitudes = measure.envelope(time, values, figures["frequency"], figures["first"],
+                                         figures["last"], step_fraction=1.0)
+        ripple = max(ripple, measure.ripple(amplitudes, figures["amplitude_" + name]))
+    emit("ripple_pct", 100 * ripple)
+    if ripple >= measure.SETTLED_RIPPLE:
+        raise MeasurementError(f"the settled envelope moves {100 * ripple:.2f} % peak to peak")
     emit("phase_dev_deg", figures["phase_deviation"])
     emit("phase_error_deg", abs(figures["phase_deviation"]))
     emit("freq_mhz", figures["frequency"] / MICRO)

@@ -68,17 +68,4 @@ XMK2   z2   ready vr  vdd  sky130_fd_pr__pfet_01v8 W=20   L=0.35 ad=5.8  as=5.8 
 * kick, about 15 % of the settled z swing from one full-swing edge
 XCK    kick z1   sky130_fd_pr__cap_mim_m3_1 W=5.6  L=5.6
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-CW1    z1   vss  40f    $ estimated wire load
-CW2    z2   vss  40f    $ estimated wire load
-CW3    x1   vss  30f    $ estimated wire load
-CW4    x1b  vss  30f    $ estimated wire load
-CW5    x2   vss  30f    $ estimated wire load
-CW6    x2b  vss  30f    $ estimated wire load
-CW7    ibf  vss  50f    $ estimated wire load
-CW8    ibc  vss  50f    $ estimated wire load
-
 .ends droq_core

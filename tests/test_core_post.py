@@ -33,6 +33,20 @@ def test_core_phase_error_both_signs(tmp_path, monkeypatch, capsys, lag, deviati
     assert figures["amp_q_ua"] == pytest.approx(21.0, rel=1e-3)
 
 
+def test_core_distorted_settled_sine_is_settled(tmp_path, monkeypatch, capsys):
+    time = time_axis(20.2e-6)
+    envelope = rising_exponential(time, 0.6e-6, 1.5e-6, 1.0)
+    third = 0.03 * np.cos(3 * OMEGA * time + 0.7)
+    columns = [enable(time, 0.6e-6),
+               30e-6 * envelope * (np.cos(OMEGA * time) + third),
+               30e-6 * envelope * (np.cos(OMEGA * time - np.radians(90.5)) + third)]
+    write_wrdata(tmp_path / "core.txt", time, columns)
+    status, figures = run_post(monkeypatch, capsys, tmp_path, "core")
+    assert status == 0
+    assert figures["ripple_pct"] < 0.5
+    assert figures["phase_dev_deg"] == pytest.approx(0.5, abs=0.05)
+
+
 def test_core_growing_envelope_gives_no_phase(tmp_path, monkeypatch, capsys):
     core_run(tmp_path, 90.0, lambda time: 0.5 + 0.05 * time / 1e-6)
     status, figures = run_post(monkeypatch, capsys, tmp_path, "core")
