@@ -91,8 +91,8 @@ set cdta_rows {
         {ma2  n 3   1    xb   vr   sm   vss}
         {mc1  n 4   1    p    z    sc   vss}
         {mc2  n 4   1    n    vr   sc   vss}
-        {ml1  n 2   5    n    z    sl   vss}
-        {ml2  n 2   5    p    vr   sl   vss}
+        {ml1  n 2   4    n    z    sl   vss}
+        {ml2  n 2   4    p    vr   sl   vss}
         {mdn1 n 4   1    zdc  gm   vss  vss}
         {mzn  n 4   1    zc   gm   vss  vss}
         {mnd  n 4   1    gm   gm   vss  vss}

@@ -86,9 +86,11 @@ XMAT5  sm   ibf  vss  vss  sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58 as=0.58
 * pair: when it compressed first, the loss fell with amplitude and the
 * oscillator held twice its target amplitude at the preset I_C. At Vov 0.4 V
 * on two tail units the tail sat in triode at slow_cold and the loss moved
-* with z. One unit and L=5 keep gL and leave the tail 0.14 V over Vdsat.
-XML1   n    z    sl   vss  sky130_fd_pr__nfet_01v8 W=2    L=5    ad=0.58 as=0.58 pd=4.58 ps=4.58   $ Vov near 0.2 V
-XML2   p    vr   sl   vss  sky130_fd_pr__nfet_01v8 W=2    L=5    ad=0.58 as=0.58 pd=4.58 ps=4.58
+* with z. One unit at Vov near 0.2 V leaves the tail 0.15 V over Vdsat.
+* L=4 sets gL 11 % above the old pair, which covers the extra phase that the
+* extracted gate lines add; at the old gL the slow_cold wake-up took 6.2 us.
+XML1   n    z    sl   vss  sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58 as=0.58 pd=4.58 ps=4.58   $ Vov near 0.2 V
+XML2   p    vr   sl   vss  sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLT   sl   ibf  vss  vss  sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58   $ one unit, 5 uA
 
 * condition gC, from I_C, into p
