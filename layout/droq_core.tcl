@@ -2,12 +2,7 @@
 # droq_core.tcl : oscillator core layout, Magic batch script
 # ============================================================================
 
-# Every device comes from the kit's generators with its own guard ring. Each
-# terminal rises on metal2 to its net's metal3 track in the channel above its
-# row, and every track meets its net's metal4 spine at the centre line. The
-# capacitor tops and bottoms drop on metal4 tabs to a channel of their own.
-
-set output [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout/droq_core.gds"}]
+set output build/layout/droq_core.gds
 
 drc off
 snap internal
@@ -298,7 +293,8 @@ proc row_height {devices} {
     return $height
 }
 
-# Metal2 stubs up to one metal3 track a net, each track out to its spine.
+# Each terminal rises on metal2 to its net's metal3 track in the channel
+# above its row, and every track meets its net's metal4 spine at the centre.
 proc channel {channel_bottom} {
     global spine_x track_pitch track_width stub_width spine_order
     upvar 1 pins pins
