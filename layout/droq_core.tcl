@@ -219,7 +219,7 @@ foreach device [concat $ibf_row $ibc_row] {
 }
 device_cell c 34.1 34.1
 device_cell c 34.8 34.8
-device_cell c 5.6 5.6
+device_cell c 5.1 5.1
 
 load droq_core
 box 0 0 0 0
@@ -378,7 +378,7 @@ set upper_tracks {z1 z2 vss}
 set lower_tracks {vss vr kick z1}
 set z_size 34.1
 set vr_size 34.8
-set kick_size 5.6
+set kick_size 5.1
 
 set upper_centre [expr {-2.0 - $z_size / 2.0 - 0.2}]
 set upper_track_top [expr {$upper_centre - $z_size / 2.0 - 2.5}]

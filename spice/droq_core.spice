@@ -65,7 +65,9 @@ XCR8   vr   vss  sky130_fd_pr__cap_mim_m3_1 W=34.8 L=34.8
 XMK1   z1   ready vr  vdd  sky130_fd_pr__pfet_01v8 W=20   L=0.35 ad=5.8  as=5.8  pd=40.6 ps=40.6   $ 2 kohm at slow_cold
 XMK2   z2   ready vr  vdd  sky130_fd_pr__pfet_01v8 W=20   L=0.35 ad=5.8  as=5.8  pd=40.6 ps=40.6
 
-* kick, about 15 % of the settled z swing from one full-swing edge
-XCK    kick z1   sky130_fd_pr__cap_mim_m3_1 W=5.6  L=5.6
+* kick, about 15 % of the settled z swing from one full-swing edge. The
+* drawn kick line adds about 20 fF to z1, so the unit is 5.1 um, not 5.6 um:
+* at 5.6 um the second wake-up at slow_cold overshot and took 6.1 us.
+XCK    kick z1   sky130_fd_pr__cap_mim_m3_1 W=5.1  L=5.1
 
 .ends droq_core
