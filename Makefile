@@ -18,7 +18,7 @@ all: test
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-sim: deps
+sim: deps layout
 	signoff sim signoff/droq.toml wakeup --corner typical --samples 0
 
 unboosted: deps
