@@ -3,10 +3,11 @@
 # ============================================================================
 
 PYTHON  ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim test pytest signoff unboosted crossings first-power-up clean
+.PHONY: all deps sim test pytest signoff unboosted crossings first-power-up margins layout plot-layout clean
 
 all: test
 
@@ -17,7 +18,7 @@ all: test
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-sim: deps
+sim: deps layout
 	signoff sim signoff/droq.toml wakeup --corner typical --samples 0
 
 unboosted: deps
@@ -32,6 +33,24 @@ first-power-up: deps
 	signoff sim runs/first_power_up.toml electrode_charge --corner typical -j 1 --out build/first_power_up/charge
 	signoff sim runs/first_power_up.toml first_power_up --corner typical --at electrode_v=0,0.6,0.9 -j 2 --out build/first_power_up/wakeup
 
+margins:
+	signoff sim runs/core_margins.toml core_margins --corner slow_cold --samples 0 --schematic
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/droq_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/droq_core.tcl < /dev/null \
+		> build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/droq_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+plot-layout: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/droq_core.gds \
+		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/droq_core_layout.png
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
@@ -41,7 +60,7 @@ test: deps pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(RUNS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
