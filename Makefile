@@ -21,15 +21,15 @@ deps:
 sim: deps layout
 	signoff sim signoff/droq.toml wakeup --corner typical --samples 0
 
-unboosted: deps
+unboosted: deps layout
 	signoff sim runs/unboosted.toml unboosted --corner typical --samples 0
 	signoff sim runs/unboosted.toml unboosted --corner slow_cold --samples 0
 	signoff sim runs/unboosted.toml unboosted --corner fast_hot --samples 0
 
-crossings: deps
+crossings: deps layout
 	signoff sim runs/crossings.toml cdta_loop detector agc_block bias_block wakeup -j 2 --out build/crossings
 
-first-power-up: deps
+first-power-up: deps layout
 	signoff sim runs/first_power_up.toml electrode_charge --corner typical -j 1 --out build/first_power_up/charge
 	signoff sim runs/first_power_up.toml first_power_up --corner typical --at electrode_v=0,0.6,0.9 -j 2 --out build/first_power_up/wakeup
 
