@@ -14,6 +14,7 @@ MICRO = 1e6
 SETTLED_START = 12e-6
 UNBOOSTED_SETTLED_START = 32e-6
 REWAKE_SETTLED_START = 10e-6
+SUPPLY_FLOOR = 1.62
 
 
 def run_folder():
@@ -87,6 +88,63 @@ def rewake(folder):
 
 
 # ----------------------------------------------------------------------------
+# Mode changes
+# ----------------------------------------------------------------------------
+
+def wakeup_after(time, signals, reference):
+    """Wake-up of both outputs counted from a reference instant, settled 12 us later."""
+    after = time >= reference
+    figures = measure.wakeup(time[after], signals["iout_i"][after], signals["iout_q"][after],
+                             reference, reference + SETTLED_START, time[-1])
+    report_wakeup(figures)
+    emit("freq_mhz", figures["frequency"] / MICRO)
+    emit("amp_i_ua", figures["amplitude_in_phase"] * MICRO)
+    emit("amp_q_ua", figures["amplitude_quadrature"] * MICRO)
+    emit("thd_i_dbc", figures["thd_in_phase"])
+    emit("thd_q_dbc", figures["thd_quadrature"])
+
+
+def supply_reached(time, supply, floor=SUPPLY_FLOOR):
+    """First instant at which a supply ramp reaches the floor, or its final level if lower.
+
+    A ramp that ends exactly on the floor reaches it at its last breakpoint, so
+    the level is taken a part per thousand below whichever is lower.
+    """
+    final = supply[-1]
+    if final < 0.95 * floor:
+        raise MeasurementError(f"the supply ends at {final:.3f} V, below {floor} V")
+    if supply[0] > 0.5 * final:
+        raise MeasurementError("the supply does not ramp up from low")
+    return measure.edge_time(time, supply, 0.999 * min(floor, final))
+
+
+def powerup(folder):
+    """The supply ramps from 0 V with en tied high; counted from vdd reaching 1.62 V."""
+    time, signals = read_wrdata(os.path.join(folder, "powerup.txt"),
+                                ["vdd", "iout_i", "iout_q"])
+    wakeup_after(time, signals, supply_reached(time, signals["vdd"]))
+
+
+def last_enable(folder, name):
+    """Two enable edges; the wake-up is counted from the second."""
+    time, signals = read_wrdata(os.path.join(folder, f"{name}.txt"),
+                                ["en", "iout_i", "iout_q"])
+    level = 0.5 * (signals["en"].max() + signals["en"].min())
+    edges = measure.rising_crossings(time, signals["en"], level)
+    if len(edges) != 2:
+        raise MeasurementError(f"expected two enable edges, found {len(edges)}")
+    wakeup_after(time, signals, edges[1])
+
+
+def reenable(folder):
+    last_enable(folder, "reenable")
+
+
+def short_enable(folder):
+    last_enable(folder, "short_enable")
+
+
+# ----------------------------------------------------------------------------
 # AGC step
 # ----------------------------------------------------------------------------
 
@@ -136,7 +194,8 @@ def unboosted(folder):
     wakeup(folder, UNBOOSTED_SETTLED_START)
 
 
-BENCHES = {"wakeup": wakeup, "unboosted": unboosted, "rewake": rewake, "agc_step": agc_step}
+BENCHES = {"wakeup": wakeup, "unboosted": unboosted, "rewake": rewake, "agc_step": agc_step,
+           "powerup": powerup, "reenable": reenable, "short_enable": short_enable}
 
 
 def main(arguments):

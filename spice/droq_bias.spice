@@ -8,33 +8,35 @@
 * Enable logic
 * ----------------------------------------------------------------------------
 
-* en buffer, run and pd
-XL1P enb   en    vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ L 0.35 keeps power-down leakage at pA
-XL1N enb   en    vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL2P run   enb   vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XL2N run   enb   vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* run = en and good, then pd
+XL1P runb  en    vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ L 0.35 keeps power-down leakage at pA
+XL1Q runb  good  vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL1N runb  en    nand vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL1M nand  good  vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL2P run   runb  vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL2N run   runb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL3P pd    run   vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives every block
 XL3N pd    run   vss vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost enable, high with run and boost_dis low
 XL4P bor   boost_dis vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XL5P bon   enb   bor vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XL5P bon   runb  bor vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XL4N bon   boost_dis vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL5N bon   enb   vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL5N bon   runb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Ready delay, an eighth of a mirror unit charging a MIM capacitor. The small
 * device keeps the drain swing of the delay node from kicking pgate.
 XDP  delay pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.6 uA, stops once delay reaches vdd
 XDC  delay vss   sky130_fd_pr__cap_mim_m3_1 W=15 L=15                                             $ 0.46 pF, 0.3 to 0.5 us with the mirror start-up
-XDN  delay enb   vss vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset in power-down
+XDN  delay runb  vss vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset in power-down
 
 * ready gate, falls with en at once
 XL7P delayb delay vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XL7N delayb delay vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL8P rdor  delayb vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XL9P rdy   enb   rdor vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XL9P rdy   runb  rdor vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XL8N rdy   delayb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL9N rdy   enb   vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL9N rdy   runb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ready buffer
 XL10P readyb rdy  vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -50,9 +52,40 @@ XL13N kick  kickb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 
 
 * settle window, from enable until ready has risen
 XL14P stor  ready vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XL15P settle enb  stor vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XL15P settle runb  stor vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XL14N settle ready vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL15N settle enb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL15N settle runb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* Supply-good detector
+* ----------------------------------------------------------------------------
+
+* run is held low until vdd is high enough for the core, so a supply ramp
+* with en already high starts like an enable edge, with the holds, clamps and
+* AGC preset all reset first. The trip is 4/9 of vdd against one NMOS
+* threshold, about 1.5 V at ss and -20 C and lower at the faster corners,
+* where the core needs less headroom. The divider only draws with en high.
+XGEP enb   en    vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XGEN enb   en    vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* divider, nine 370 kohm segments
+XGR1  vdd   gd1   vss sky130_fd_pr__res_high_po W=0.35 L=400
+XGR2  gd1   gd2   vss sky130_fd_pr__res_high_po W=0.35 L=400
+XGR3  gd2   gd3   vss sky130_fd_pr__res_high_po W=0.35 L=400
+XGR4  gd3   gd4   vss sky130_fd_pr__res_high_po W=0.35 L=400
+XGR5  gd4   gtap  vss sky130_fd_pr__res_high_po W=0.35 L=400
+XGR6  gtap  gd6   vss sky130_fd_pr__res_high_po W=0.35 L=400
+XGR7  gd6   gd7   vss sky130_fd_pr__res_high_po W=0.35 L=400
+XGR8  gd7   gd8   vss sky130_fd_pr__res_high_po W=0.35 L=400
+XGR9  gd8   gfoot vss sky130_fd_pr__res_high_po W=0.35 L=400
+XGF   gfoot en    vss vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* threshold sense and buffer
+XGD   gsense gtap vss vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGL1  gsense enb  gload vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ two in series, about 0.1 uA
+XGL2  gload enb  vdd  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGIP  good  gsense vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XGIN  good  gsense vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Reference mirror, NMOS side
@@ -83,9 +116,69 @@ XP1  pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 p
 XP2  pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
 XSP1 pgate run   vdd vdd sky130_fd_pr__pfet_01v8 W=1    L=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* I_F, 10 uA
+* I_F, 15 uA less the XTK copy of XTC (5 uA), so 10 uA near 27 C
 XO1  ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
 XO2  ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO10 ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ----------------------------------------------------------------------------
+* I_F temperature slope
+* ----------------------------------------------------------------------------
+
+* I_F = 10 uA from iref + I_P - I_C. The main pair's gm falls about 0.2 %/K
+* at fixed current, so I_F must rise about 0.37 %/K. I_C is the weak-inversion
+* Vgs of XTC across the XTRC string and falls with temperature. I_P is the
+* Vgs difference of XTC and the eight XTP units across the XTRP string and
+* rises. Both scale as 1/R, so the resistor corner scales the slope but
+* leaves I_F near 27 C, where I_P and I_C nearly cancel, a copy of iref.
+
+* I_C loop: XTC holds tref at its own Vgs through the follower XTF
+XTQ   tgate pgate vdd  vdd sky130_fd_pr__pfet_01v8 W=16 L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ one unit, 5 uA
+XTC   tgate tref  vss  vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58  $ weak inversion, about -0.7 mV/K
+XTF   ibf   tgate tref vss sky130_fd_pr__nfet_01v8 W=40 L=0.5  ad=11.6 as=11.6 pd=80.58 ps=80.58  $ sinks I_C from ibf, low Vgs for headroom at 1.62 V
+XTCC  tgate vss   sky130_fd_pr__cap_mim_m3_1 W=34 L=34                                                $ 2.3 pF, loop dominant pole
+XTPR  tgate run   vr   vdd sky130_fd_pr__pfet_01v8 W=1  L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks tgate at the held vr, near its operating level
+
+* XTK copies XTC's 5 uA out of ibf. It stays off until tref is up, so I_C,
+* which leads I_P while tref rises, never starves ibf at enable.
+XTK   ibf   tref  vss  vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
+
+* I_C resistor, eighteen units
+XTRC1  tref  tc1   vss sky130_fd_pr__res_high_po W=1 L=7
+XTRC2  tc1   tc2   vss sky130_fd_pr__res_high_po W=1 L=7
+XTRC3  tc2   tc3   vss sky130_fd_pr__res_high_po W=1 L=7
+XTRC4  tc3   tc4   vss sky130_fd_pr__res_high_po W=1 L=7
+XTRC5  tc4   tc5   vss sky130_fd_pr__res_high_po W=1 L=7
+XTRC6  tc5   tc6   vss sky130_fd_pr__res_high_po W=1 L=7
+XTRC7  tc6   tc7   vss sky130_fd_pr__res_high_po W=1 L=7
+XTRC8  tc7   tc8   vss sky130_fd_pr__res_high_po W=1 L=7
+XTRC9  tc8   tc9   vss sky130_fd_pr__res_high_po W=1 L=7
+XTRC10 tc9   tc10  vss sky130_fd_pr__res_high_po W=1 L=7
+XTRC11 tc10  tc11  vss sky130_fd_pr__res_high_po W=1 L=7
+XTRC12 tc11  tc12  vss sky130_fd_pr__res_high_po W=1 L=7
+XTRC13 tc12  tc13  vss sky130_fd_pr__res_high_po W=1 L=7
+XTRC14 tc13  tc14  vss sky130_fd_pr__res_high_po W=1 L=7
+XTRC15 tc14  tc15  vss sky130_fd_pr__res_high_po W=1 L=7
+XTRC16 tc15  tc16  vss sky130_fd_pr__res_high_po W=1 L=7
+XTRC17 tc16  tc17  vss sky130_fd_pr__res_high_po W=1 L=7
+XTRC18 tc17  vss   vss sky130_fd_pr__res_high_po W=1 L=7
+
+* I_P, eight units of XTC on four resistor units, copied 1:2 into ibf
+XTP1  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
+XTP2  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
+XTP3  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
+XTP4  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
+XTP5  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
+XTP6  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
+XTP7  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
+XTP8  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
+XTRP1  psrc  pc1   vss sky130_fd_pr__res_high_po W=1 L=7
+XTRP2  pc1   pc2   vss sky130_fd_pr__res_high_po W=1 L=7
+XTRP3  pc2   pc3   vss sky130_fd_pr__res_high_po W=1 L=7
+XTRP4  pc3   vss   vss sky130_fd_pr__res_high_po W=1 L=7
+XTD   ptat  ptat  vdd  vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTO1  ibf   ptat  vdd  vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTO2  ibf   ptat  vdd  vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * iref2, 20 uA
 XO3  iref2 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -126,7 +219,7 @@ XVJ  vr    senseb vmain vdd sky130_fd_pr__pfet_01v8 W=8  L=0.15 ad=2.32 as=2.32 
 * feed sense, trips at about 65 % of the unit current
 XFS1 sense pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFS2 sense iref  vss vss sky130_fd_pr__nfet_01v8 W=1.3  L=4    ad=0.38 as=0.38 pd=3.18 ps=3.18
-XFS3 sense enb   vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFS3 sense runb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL17P senseb sense vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XL17N senseb sense vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -239,5 +332,7 @@ CW11 ready  vss 50f   $ estimated wire load
 CW12 kick   vss 20f   $ estimated wire load
 CW13 boost_dis vss 20f  $ estimated wire load
 CW14 pgs    vss 20f   $ estimated wire load
+CW15 tref   vss 30f   $ estimated wire load
+CW16 ptat   vss 30f   $ estimated wire load
 
 .ends droq_bias
