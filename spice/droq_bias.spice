@@ -62,9 +62,10 @@ XL15N settle runb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12
 
 * run is held low until vdd is high enough for the core, so a supply ramp
 * with en already high starts like an enable edge, with the holds, clamps and
-* AGC preset all reset first. The trip is 4/9 of vdd against one NMOS
-* threshold, about 1.5 V at ss and -20 C and lower at the faster corners,
-* where the core needs less headroom. The divider only draws with en high.
+* AGC preset all reset first. XGD compares 7/9 of vdd with its own Vsg at
+* the current of an iref copy, which the bench feeds before vdd is up. The
+* trip is about 1.4 V at ss and -20 C and lower where the core needs less
+* headroom. The divider only draws with en high.
 XGEP enb   en    vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XGEN enb   en    vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -73,19 +74,20 @@ XGR1  vdd   gd1   vss sky130_fd_pr__res_high_po W=0.35 L=400
 XGR2  gd1   gd2   vss sky130_fd_pr__res_high_po W=0.35 L=400
 XGR3  gd2   gd3   vss sky130_fd_pr__res_high_po W=0.35 L=400
 XGR4  gd3   gd4   vss sky130_fd_pr__res_high_po W=0.35 L=400
-XGR5  gd4   gtap  vss sky130_fd_pr__res_high_po W=0.35 L=400
-XGR6  gtap  gd6   vss sky130_fd_pr__res_high_po W=0.35 L=400
-XGR7  gd6   gd7   vss sky130_fd_pr__res_high_po W=0.35 L=400
-XGR8  gd7   gd8   vss sky130_fd_pr__res_high_po W=0.35 L=400
+XGR5  gd4   gd5   vss sky130_fd_pr__res_high_po W=0.35 L=400
+XGR6  gd5   gd6   vss sky130_fd_pr__res_high_po W=0.35 L=400
+XGR7  gd6   gtap  vss sky130_fd_pr__res_high_po W=0.35 L=400
+XGR8  gtap  gd8   vss sky130_fd_pr__res_high_po W=0.35 L=400
 XGR9  gd8   gfoot vss sky130_fd_pr__res_high_po W=0.35 L=400
 XGF   gfoot en    vss vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* threshold sense and buffer
-XGD   gsense gtap vss vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGL1  gsense enb  gload vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ two in series, about 0.1 uA
-XGL2  gload enb  vdd  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XGIP  good  gsense vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XGIN  good  gsense vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* threshold sense against an iref copy, and buffer
+XGD   gsense gtap vdd vdd sky130_fd_pr__pfet_01v8 W=1    L=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGK   gsense iref vss vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 0.6 uA
+XGIP  gsenseb gsense vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XGIN  gsenseb gsense vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGJP  good  gsenseb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XGJN  good  gsenseb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Reference mirror, NMOS side
@@ -98,8 +100,10 @@ XR2  iref  iref  vss vss sky130_fd_pr__nfet_01v8 W=16   L=4    ad=4.64 as=4.64 p
 * Legs are gated by drain switches, so iref keeps its gate charge through
 * power-down and the mirror starts without a dip on the reference.
 
-* PMOS feed leg, 10 uA
-XSF  pgate run   fdrain vss sky130_fd_pr__nfet_01v8 W=2  L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS feed leg, 10 uA. XCF on vr holds the feed drains near the iref
+* diode's Vds, so the mirror no longer gains 2 % between 1.62 V and 1.98 V.
+XSF  pgate run   fcas   vss sky130_fd_pr__nfet_01v8 W=2  L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCF  fcas  vr    fdrain vss sky130_fd_pr__nfet_01v8 W=4  L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XF1  fdrain iref vss vss sky130_fd_pr__nfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 XF2  fdrain iref vss vss sky130_fd_pr__nfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -125,12 +129,12 @@ XO10 ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 p
 * I_F temperature slope
 * ----------------------------------------------------------------------------
 
-* I_F = 10 uA from iref + I_P - I_C. The main pair's gm falls about 0.2 %/K
-* at fixed current, so I_F must rise about 0.37 %/K. I_C is the weak-inversion
-* Vgs of XTC across the XTRC string and falls with temperature. I_P is the
-* Vgs difference of XTC and the eight XTP units across the XTRP string and
-* rises. Both scale as 1/R, so the resistor corner scales the slope but
-* leaves I_F near 27 C, where I_P and I_C nearly cancel, a copy of iref.
+* I_F is 10 uA from iref plus I_P - I_C. At fixed current the main loop gm
+* falls about 0.2 %/K, so I_F must rise about 0.42 %/K. I_C (about 13 uA)
+* is the weak-inversion Vgs of XTC across the XTRC string and falls with
+* temperature. I_P (about 12.5 uA) is the Vgs difference of XTC and the eight
+* XTP units across the XTRP string and rises. Both scale as 1/R, so the
+* resistor corner scales the slope but not I_F near 27 C, where they cancel.
 
 * I_C loop: XTC holds tref at its own Vgs through the follower XTF
 XTQ   tgate pgate vdd  vdd sky130_fd_pr__pfet_01v8 W=16 L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ one unit, 5 uA
@@ -143,27 +147,41 @@ XTPR  tgate run   vr   vdd sky130_fd_pr__pfet_01v8 W=1  L=0.35 ad=0.29 as=0.29 p
 * which leads I_P while tref rises, never starves ibf at enable.
 XTK   ibf   tref  vss  vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
 
-* I_C resistor, eighteen units
-XTRC1  tref  tc1   vss sky130_fd_pr__res_high_po W=1 L=7
-XTRC2  tc1   tc2   vss sky130_fd_pr__res_high_po W=1 L=7
-XTRC3  tc2   tc3   vss sky130_fd_pr__res_high_po W=1 L=7
-XTRC4  tc3   tc4   vss sky130_fd_pr__res_high_po W=1 L=7
-XTRC5  tc4   tc5   vss sky130_fd_pr__res_high_po W=1 L=7
-XTRC6  tc5   tc6   vss sky130_fd_pr__res_high_po W=1 L=7
-XTRC7  tc6   tc7   vss sky130_fd_pr__res_high_po W=1 L=7
-XTRC8  tc7   tc8   vss sky130_fd_pr__res_high_po W=1 L=7
-XTRC9  tc8   tc9   vss sky130_fd_pr__res_high_po W=1 L=7
-XTRC10 tc9   tc10  vss sky130_fd_pr__res_high_po W=1 L=7
-XTRC11 tc10  tc11  vss sky130_fd_pr__res_high_po W=1 L=7
-XTRC12 tc11  tc12  vss sky130_fd_pr__res_high_po W=1 L=7
-XTRC13 tc12  tc13  vss sky130_fd_pr__res_high_po W=1 L=7
-XTRC14 tc13  tc14  vss sky130_fd_pr__res_high_po W=1 L=7
-XTRC15 tc14  tc15  vss sky130_fd_pr__res_high_po W=1 L=7
-XTRC16 tc15  tc16  vss sky130_fd_pr__res_high_po W=1 L=7
-XTRC17 tc16  tc17  vss sky130_fd_pr__res_high_po W=1 L=7
-XTRC18 tc17  vss   vss sky130_fd_pr__res_high_po W=1 L=7
+* I_C resistor, thirty-two units
+XTRC1  tref  tc1   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC2  tc1   tc2   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC3  tc2   tc3   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC4  tc3   tc4   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC5  tc4   tc5   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC6  tc5   tc6   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC7  tc6   tc7   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC8  tc7   tc8   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC9  tc8   tc9   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC10 tc9   tc10  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC11 tc10  tc11  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC12 tc11  tc12  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC13 tc12  tc13  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC14 tc13  tc14  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC15 tc14  tc15  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC16 tc15  tc16  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC17 tc16  tc17  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC18 tc17  tc18  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC19 tc18  tc19  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC20 tc19  tc20  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC21 tc20  tc21  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC22 tc21  tc22  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC23 tc22  tc23  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC24 tc23  tc24  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC25 tc24  tc25  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC26 tc25  tc26  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC27 tc26  tc27  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC28 tc27  tc28  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC29 tc28  tc29  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC30 tc29  tc30  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC31 tc30  tc31  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC32 tc31  vss   vss sky130_fd_pr__res_high_po W=1 L=3.125
 
-* I_P, eight units of XTC on four resistor units, copied 1:2 into ibf
+* I_P, eight units of XTC on seven resistor units, copied 1:2 into ibf
 XTP1  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
 XTP2  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
 XTP3  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
@@ -172,10 +190,13 @@ XTP5  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  p
 XTP6  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
 XTP7  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
 XTP8  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
-XTRP1  psrc  pc1   vss sky130_fd_pr__res_high_po W=1 L=7
-XTRP2  pc1   pc2   vss sky130_fd_pr__res_high_po W=1 L=7
-XTRP3  pc2   pc3   vss sky130_fd_pr__res_high_po W=1 L=7
-XTRP4  pc3   vss   vss sky130_fd_pr__res_high_po W=1 L=7
+XTRP1  psrc  pc1   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRP2  pc1   pc2   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRP3  pc2   pc3   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRP4  pc3   pc4   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRP5  pc4   pc5   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRP6  pc5   pc6   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRP7  pc6   vss   vss sky130_fd_pr__res_high_po W=1 L=3.125
 XTD   ptat  ptat  vdd  vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 XTO1  ibf   ptat  vdd  vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 XTO2  ibf   ptat  vdd  vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
