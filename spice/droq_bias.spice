@@ -27,7 +27,7 @@ XL5N bon   runb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 p
 * Ready delay, an eighth of a mirror unit charging a MIM capacitor. The small
 * device keeps the drain swing of the delay node from kicking pgate.
 XDP  delay pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.6 uA, stops once delay reaches vdd
-XDC  delay vss   sky130_fd_pr__cap_mim_m3_1 W=15 L=15                                             $ 0.46 pF, 0.3 to 0.5 us with the mirror start-up
+XDC  delay vss   sky130_fd_pr__cap_mim_m3_1 W=13 L=13                                             $ 0.34 pF, 0.3 to 0.5 us with the mirror start-up
 XDN  delay runb  vss vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset in power-down
 
 * ready gate, falls with en at once
@@ -62,23 +62,34 @@ XL15N settle runb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12
 
 * run is held low until vdd is high enough for the core, so a supply ramp
 * with en already high starts like an enable edge, with the holds, clamps and
-* AGC preset all reset first. XGD compares 7/9 of vdd with its own Vsg at
+* AGC preset all reset first. XGD compares 13/18 of vdd with its own Vsg at
 * the current of an iref copy, which the bench feeds before vdd is up. The
-* trip is about 1.4 V at ss and -20 C and lower where the core needs less
-* headroom. The divider only draws with en high.
+* trip is about 1.56 V at ss and -20 C and lower where the core needs less
+* headroom (1.29 V at ff and 85 C). The divider only draws with en high.
+* It is kept near 0.85 Mohm, because a 3.3 Mohm divider added 55 ns to the
+* ready delay of every enable.
 XGEP enb   en    vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XGEN enb   en    vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* divider, nine 370 kohm segments
-XGR1  vdd   gd1   vss sky130_fd_pr__res_high_po W=0.35 L=400
-XGR2  gd1   gd2   vss sky130_fd_pr__res_high_po W=0.35 L=400
-XGR3  gd2   gd3   vss sky130_fd_pr__res_high_po W=0.35 L=400
-XGR4  gd3   gd4   vss sky130_fd_pr__res_high_po W=0.35 L=400
-XGR5  gd4   gd5   vss sky130_fd_pr__res_high_po W=0.35 L=400
-XGR6  gd5   gd6   vss sky130_fd_pr__res_high_po W=0.35 L=400
-XGR7  gd6   gtap  vss sky130_fd_pr__res_high_po W=0.35 L=400
-XGR8  gtap  gd8   vss sky130_fd_pr__res_high_po W=0.35 L=400
-XGR9  gd8   gfoot vss sky130_fd_pr__res_high_po W=0.35 L=400
+* divider, eighteen 47 kohm segments, 2 uA with en high
+XGR1  vdd   gd1   vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR2  gd1   gd2   vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR3  gd2   gd3   vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR4  gd3   gd4   vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR5  gd4   gd5   vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR6  gd5   gd6   vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR7  gd6   gd7   vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR8  gd7   gd8   vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR9  gd8   gd9   vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR10 gd9   gd10  vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR11 gd10  gd11  vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR12 gd11  gd12  vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR13 gd12  gtap  vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR14 gtap  gd14  vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR15 gd14  gd15  vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR16 gd15  gd16  vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR17 gd16  gd17  vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR18 gd17  gfoot vss sky130_fd_pr__res_high_po W=0.35 L=50
 XGF   gfoot en    vss vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * threshold sense against an iref copy, and buffer
@@ -102,8 +113,11 @@ XR2  iref  iref  vss vss sky130_fd_pr__nfet_01v8 W=16   L=4    ad=4.64 as=4.64 p
 
 * PMOS feed leg, 10 uA. XCF on vr holds the feed drains near the iref
 * diode's Vds, so the mirror no longer gains 2 % between 1.62 V and 1.98 V.
+* XCB bypasses it until ready. After a supply ramp vr starts far below its
+* level, and the cascode alone starved the feed that has to pull vr up.
 XSF  pgate run   fcas   vss sky130_fd_pr__nfet_01v8 W=2  L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCF  fcas  vr    fdrain vss sky130_fd_pr__nfet_01v8 W=4  L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB  fcas  settle fdrain vss sky130_fd_pr__nfet_01v8 W=2  L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XF1  fdrain iref vss vss sky130_fd_pr__nfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 XF2  fdrain iref vss vss sky130_fd_pr__nfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
