@@ -27,7 +27,7 @@ XL5N bon   runb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 p
 * Ready delay, an eighth of a mirror unit charging a MIM capacitor. The small
 * device keeps the drain swing of the delay node from kicking pgate.
 XDP  delay pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.6 uA, stops once delay reaches vdd
-XDC  delay vss   sky130_fd_pr__cap_mim_m3_1 W=13 L=13                                             $ 0.34 pF, 0.3 to 0.5 us with the mirror start-up
+XDC  delay vss   sky130_fd_pr__cap_mim_m3_1 W=15 L=15                                             $ 0.46 pF, 0.3 to 0.5 us with the mirror start-up
 XDN  delay runb  vss vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset in power-down
 
 * ready gate, falls with en at once
@@ -211,9 +211,15 @@ XTRP4  pc3   pc4   vss sky130_fd_pr__res_high_po W=1 L=3.125
 XTRP5  pc4   pc5   vss sky130_fd_pr__res_high_po W=1 L=3.125
 XTRP6  pc5   pc6   vss sky130_fd_pr__res_high_po W=1 L=3.125
 XTRP7  pc6   vss   vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTD   ptat  ptat  vdd  vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XTO1  ibf   ptat  vdd  vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XTO2  ibf   ptat  vdd  vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTD   ptat  ptat  psup vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTO1  ibf   ptat  psup vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTO2  ibf   ptat  psup vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ptat is parked near its level in power-down, with the mirror's supply cut,
+* so I_P follows tref within tens of ns at enable. Left to float near
+* vdd - Vt, it lagged I_C by 0.1 to 0.2 us and starved ibf around ready.
+XTS   psup  pd    vdd  vdd sky130_fd_pr__pfet_01v8 W=8  L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 19 uA at about 10 mV
+XTPP  ptat  pd    dv8  vss sky130_fd_pr__nfet_01v8 W=1  L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a third of vdd from the vr divider
 
 * iref2, 20 uA
 XO3  iref2 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
