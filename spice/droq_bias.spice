@@ -8,33 +8,35 @@
 * Enable logic
 * ----------------------------------------------------------------------------
 
-* en buffer, run and pd
-XL1P enb   en    vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ L 0.35 keeps power-down leakage at pA
-XL1N enb   en    vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL2P run   enb   vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XL2N run   enb   vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* run = en and good, then pd
+XL1P runb  en    vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ L 0.35 keeps power-down leakage at pA
+XL1Q runb  good  vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL1N runb  en    nand vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL1M nand  good  vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL2P run   runb  vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL2N run   runb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL3P pd    run   vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives every block
 XL3N pd    run   vss vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost enable, high with run and boost_dis low
 XL4P bor   boost_dis vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XL5P bon   enb   bor vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XL5P bon   runb  bor vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XL4N bon   boost_dis vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL5N bon   enb   vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL5N bon   runb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Ready delay, an eighth of a mirror unit charging a MIM capacitor. The small
 * device keeps the drain swing of the delay node from kicking pgate.
 XDP  delay pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.6 uA, stops once delay reaches vdd
 XDC  delay vss   sky130_fd_pr__cap_mim_m3_1 W=15 L=15                                             $ 0.46 pF, 0.3 to 0.5 us with the mirror start-up
-XDN  delay enb   vss vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset in power-down
+XDN  delay runb  vss vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset in power-down
 
 * ready gate, falls with en at once
 XL7P delayb delay vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XL7N delayb delay vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL8P rdor  delayb vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XL9P rdy   enb   rdor vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XL9P rdy   runb  rdor vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XL8N rdy   delayb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL9N rdy   enb   vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL9N rdy   runb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ready buffer
 XL10P readyb rdy  vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -50,9 +52,53 @@ XL13N kick  kickb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 
 
 * settle window, from enable until ready has risen
 XL14P stor  ready vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XL15P settle enb  stor vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XL15P settle runb  stor vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XL14N settle ready vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL15N settle enb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL15N settle runb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* Supply-good detector
+* ----------------------------------------------------------------------------
+
+* run is held low until vdd is high enough for the core, so a supply ramp
+* with en already high starts like an enable edge, with the holds, clamps and
+* AGC preset all reset first. XGD compares 13/18 of vdd with its own Vsg at
+* the current of an iref copy, which the bench feeds before vdd is up. The
+* trip is about 1.56 V at ss and -20 C and lower where the core needs less
+* headroom (1.29 V at ff and 85 C). The divider only draws with en high.
+* It is kept near 0.85 Mohm, because a 3.3 Mohm divider added 55 ns to the
+* ready delay of every enable.
+XGEP enb   en    vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XGEN enb   en    vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* divider, eighteen 47 kohm segments, 2 uA with en high
+XGR1  vdd   gd1   vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR2  gd1   gd2   vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR3  gd2   gd3   vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR4  gd3   gd4   vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR5  gd4   gd5   vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR6  gd5   gd6   vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR7  gd6   gd7   vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR8  gd7   gd8   vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR9  gd8   gd9   vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR10 gd9   gd10  vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR11 gd10  gd11  vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR12 gd11  gd12  vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR13 gd12  gtap  vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR14 gtap  gd14  vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR15 gd14  gd15  vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR16 gd15  gd16  vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR17 gd16  gd17  vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGR18 gd17  gfoot vss sky130_fd_pr__res_high_po W=0.35 L=50
+XGF   gfoot en    vss vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* threshold sense against an iref copy, and buffer
+XGD   gsense gtap vdd vdd sky130_fd_pr__pfet_01v8 W=1    L=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGK   gsense iref vss vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 0.6 uA
+XGIP  gsenseb gsense vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XGIN  gsenseb gsense vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGJP  good  gsenseb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XGJN  good  gsenseb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Reference mirror, NMOS side
@@ -65,8 +111,13 @@ XR2  iref  iref  vss vss sky130_fd_pr__nfet_01v8 W=16   L=4    ad=4.64 as=4.64 p
 * Legs are gated by drain switches, so iref keeps its gate charge through
 * power-down and the mirror starts without a dip on the reference.
 
-* PMOS feed leg, 10 uA
-XSF  pgate run   fdrain vss sky130_fd_pr__nfet_01v8 W=2  L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS feed leg, 10 uA. XCF on vr holds the feed drains near the iref
+* diode's Vds, so the mirror no longer gains 2 % between 1.62 V and 1.98 V.
+* XCB bypasses it until ready. After a supply ramp vr starts far below its
+* level, and the cascode alone starved the feed that has to pull vr up.
+XSF  pgate run   fcas   vss sky130_fd_pr__nfet_01v8 W=2  L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCF  fcas  vr    fdrain vss sky130_fd_pr__nfet_01v8 W=4  L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB  fcas  settle fdrain vss sky130_fd_pr__nfet_01v8 W=2  L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XF1  fdrain iref vss vss sky130_fd_pr__nfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 XF2  fdrain iref vss vss sky130_fd_pr__nfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -83,9 +134,92 @@ XP1  pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 p
 XP2  pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
 XSP1 pgate run   vdd vdd sky130_fd_pr__pfet_01v8 W=1    L=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* I_F, 10 uA
+* I_F, 15 uA less the XTK copy of XTC (5 uA), so 10 uA near 27 C
 XO1  ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
 XO2  ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO10 ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ----------------------------------------------------------------------------
+* I_F temperature slope
+* ----------------------------------------------------------------------------
+
+* I_F is 10 uA from iref plus I_P - I_C. At fixed current the main loop gm
+* falls about 0.2 %/K, so I_F must rise about 0.42 %/K. I_C (about 13 uA)
+* is the weak-inversion Vgs of XTC across the XTRC string and falls with
+* temperature. I_P (about 12.5 uA) is the Vgs difference of XTC and the eight
+* XTP units across the XTRP string and rises. Both scale as 1/R, so the
+* resistor corner scales the slope but not I_F near 27 C, where they cancel.
+
+* I_C loop: XTC holds tref at its own Vgs through the follower XTF
+XTQ   tgate pgate vdd  vdd sky130_fd_pr__pfet_01v8 W=16 L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ one unit, 5 uA
+XTC   tgate tref  vss  vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58  $ weak inversion, about -0.7 mV/K
+XTF   ibf   tgate tref vss sky130_fd_pr__nfet_01v8 W=40 L=0.5  ad=11.6 as=11.6 pd=80.58 ps=80.58  $ sinks I_C from ibf, low Vgs for headroom at 1.62 V
+XTCC  tgate vss   sky130_fd_pr__cap_mim_m3_1 W=34 L=34                                                $ 2.3 pF, loop dominant pole
+XTPR  tgate run   vr   vdd sky130_fd_pr__pfet_01v8 W=1  L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks tgate at the held vr, near its operating level
+
+* XTK copies XTC's 5 uA out of ibf. It stays off until tref is up, so I_C,
+* which leads I_P while tref rises, never starves ibf at enable.
+XTK   ibf   tref  vss  vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
+
+* I_C resistor, thirty-two units
+XTRC1  tref  tc1   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC2  tc1   tc2   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC3  tc2   tc3   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC4  tc3   tc4   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC5  tc4   tc5   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC6  tc5   tc6   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC7  tc6   tc7   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC8  tc7   tc8   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC9  tc8   tc9   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC10 tc9   tc10  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC11 tc10  tc11  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC12 tc11  tc12  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC13 tc12  tc13  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC14 tc13  tc14  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC15 tc14  tc15  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC16 tc15  tc16  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC17 tc16  tc17  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC18 tc17  tc18  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC19 tc18  tc19  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC20 tc19  tc20  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC21 tc20  tc21  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC22 tc21  tc22  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC23 tc22  tc23  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC24 tc23  tc24  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC25 tc24  tc25  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC26 tc25  tc26  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC27 tc26  tc27  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC28 tc27  tc28  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC29 tc28  tc29  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC30 tc29  tc30  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC31 tc30  tc31  vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRC32 tc31  vss   vss sky130_fd_pr__res_high_po W=1 L=3.125
+
+* I_P, eight units of XTC on seven resistor units, copied 1:2 into ibf
+XTP1  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
+XTP2  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
+XTP3  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
+XTP4  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
+XTP5  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
+XTP6  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
+XTP7  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
+XTP8  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
+XTRP1  psrc  pc1   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRP2  pc1   pc2   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRP3  pc2   pc3   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRP4  pc3   pc4   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRP5  pc4   pc5   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRP6  pc5   pc6   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRP7  pc6   vss   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTD   ptat  ptat  psup vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTO1  ibf   ptat  psup vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTO2  ibf   ptat  psup vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ptat is parked near its level in power-down, with the mirror's supply cut,
+* so I_P follows tref within tens of ns at enable. Left to float near
+* vdd - Vt, it lagged I_C by 0.1 to 0.2 us and starved ibf around ready.
+XTS   psup  pd    vdd  vdd sky130_fd_pr__pfet_01v8 W=8  L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 19 uA at about 10 mV
+XTPP  ptat  pd    dv8  vss sky130_fd_pr__nfet_01v8 W=1  L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a third of vdd from the vr divider
 
 * iref2, 20 uA
 XO3  iref2 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -126,7 +260,7 @@ XVJ  vr    senseb vmain vdd sky130_fd_pr__pfet_01v8 W=8  L=0.15 ad=2.32 as=2.32 
 * feed sense, trips at about 65 % of the unit current
 XFS1 sense pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFS2 sense iref  vss vss sky130_fd_pr__nfet_01v8 W=1.3  L=4    ad=0.38 as=0.38 pd=3.18 ps=3.18
-XFS3 sense enb   vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFS3 sense runb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL17P senseb sense vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XL17N senseb sense vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -217,9 +351,12 @@ XDV12 dv11 vss  vss sky130_fd_pr__res_high_po W=0.35 L=400
 * ----------------------------------------------------------------------------
 
 * Kept connected in power-down, so the electrode capacitor stays near the held
-* vr between bursts and the next burst starts without a DC step.
-XDI  iout_i vr  vss sky130_fd_pr__res_high_po W=0.35 L=240  $ 200 kohm or more at the low corner
-XDQ  iout_q vr  vss sky130_fd_pr__res_high_po W=0.35 L=240
+* vr between bursts and the next burst starts without a DC step. The output
+* copies' mismatch leaves about 1.1 uA sigma of DC current, so the resistor
+* is held near 50 kohm to keep the settled level inside the copies'
+* compliance; it takes about 2.5 % of the signal current.
+XDI  iout_i vr  vss sky130_fd_pr__res_high_po W=0.35 L=50   $ 51 kohm at typical
+XDQ  iout_q vr  vss sky130_fd_pr__res_high_po W=0.35 L=50
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
@@ -239,5 +376,7 @@ CW11 ready  vss 50f   $ estimated wire load
 CW12 kick   vss 20f   $ estimated wire load
 CW13 boost_dis vss 20f  $ estimated wire load
 CW14 pgs    vss 20f   $ estimated wire load
+CW15 tref   vss 30f   $ estimated wire load
+CW16 ptat   vss 30f   $ estimated wire load
 
 .ends droq_bias
