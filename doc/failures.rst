@@ -1,8 +1,9 @@
 DROQ design failures
 ====================
 
-Each failure met while building the first transistor-level DROQ is kept here
-with its cause and its fix. All were seen on the schematic in ngspice.
+Each failure met while building DROQ is kept here with its cause and its
+fix. Each was seen in ngspice, on the schematic unless the entry names the
+extracted core.
 
 1. Core
 -------
@@ -36,6 +37,39 @@ with its cause and its fix. All were seen on the schematic in ngspice.
    Q. The detector's gates now sit on a filtered local copy of vr, and the
    core decouples vr with 19 pF of MIM. The ripple fell to 0.8 mV, the phase
    error to 0.44 deg and the THD to -40 dBc.
+
+1.5 Loss tail in triode at slow_cold
+   The loss pair ran at W/L 1/4 and Vov near 0.4 V on two tail units, which
+   left its tail 13 mV below Vdsat at slow_cold, so the loss current moved
+   with the z swing and THD of Q was -38.9 dBc. The pair is now W/L 2/4 at
+   Vov near 0.2 V on one tail unit, which leaves 0.15 V over Vdsat
+   (core_margins run, slow_cold) and -40.7 dBc.
+
+1.6 MIM overlap on the extracted core
+   With a full top-plate contact, extraction adds about 0.1 pF of metal4 to
+   metal3 overlap to each capacitor unit, 0.47 pF on each z node, and the
+   typical frequency fell to 1.925 MHz. The top-plate contact now covers a
+   tenth of the plate (14 fF for each unit) and the frequency is 1.997 MHz.
+   Whether the overlap exists in silicon is not known, so it is kept as a
+   frequency risk.
+
+1.7 Gate lines of the extracted core
+   The input-loop gate lines gp, gn and gm carry 60 fF to 100 fF each on the
+   extracted core, mostly inside the generated devices. The added phase
+   raised the growth rate, and the slow_cold wake-up rose to 6.17 us. The
+   loss pair length was set to 4 um, which raises gL by 11 % and gives
+   5.80 us. Doubling the input-loop bias (6.17 us, 45 uA more) and a 6 um
+   loss pair (6.41 us) were tried first.
+
+1.8 Kick line coupling
+   The drawn kick line adds about 20 fF from kick to z1, and the second
+   wake-up at slow_cold rose to 6.12 us. The kick capacitor is now 5.1 um
+   square (5.92 us).
+
+1.9 Core bench loads returned to vr
+   Returning the detector copies of the core bench to its vr source moved
+   vr by about 0.5 V, and the core relaxed at about 360 kHz. The detector
+   copies now return to a separate bench source.
 
 2. Amplitude loop
 -----------------
@@ -100,6 +134,45 @@ with its cause and its fix. All were seen on the schematic in ngspice.
    its join switch, with its well at vr, conducted back into vr. The switch
    well is now at vdd and the node is discharged when the settle window ends.
 
+4.6 Slope cell parked at the wrong level
+   With the slope cell's gate line parked at vdd in power-down, its follower
+   took all of I_F for 0.5 us after enable and the typical wake-up rose from
+   2.45 us to 5.02 us. Parked at 0 V, the falling branch led the rising one
+   and starved I_F around ready. The gate line is now parked at the held vr,
+   and the copy that subtracts the cell's own bias (XTK) only conducts once
+   the cell is up.
+
+4.7 First supply detector
+   An NMOS at 0.1 uA against 4/9 of vdd tripped below 0.8 V at 85 C, and a
+   pfet of W/L 0.42/20 failed the ss model's parameter check. The detector
+   is now a PMOS comparing 13/18 of vdd with its own Vsg at an iref copy.
+   Its 3.3 Mohm divider added 55 ns to every ready delay, so it was cut to
+   0.85 Mohm and draws only while en is high.
+
+4.8 Feed leg moved with the supply
+   The iref feed leg's mirror gained 2.1 % from 1.62 V to 1.98 V, which
+   spread the frequency crossings and put fast process, 85 C and 1.98 V at
+   2.33 MHz. A cascode on vr (XCF) removes it. On vr alone it starved the
+   feed after a supply ramp, because vr starts near 0 V, so XCB bypasses it
+   until ready.
+
+4.9 End resistance of short resistor units
+   Each res_high_po unit carries about 0.38 kohm of end resistance, so a
+   string of 3.125 um units came out 13 % above its sheet value. The unit
+   counts of the slope strings were retuned to 32 and 7.
+
+4.10 Shorter ready delay
+   Cutting the ready capacitor from 0.46 pF to 0.34 pF helped the slow_cold
+   wake-up but raised ready before I_F had settled. The 0.46 pF was kept.
+
+4.11 Output DC out of the copies' compliance
+   The output copies carry about 28 uA of class-A current each, so their
+   mismatch leaves 1.1 uA sigma of DC current at the output (output_offset,
+   30 samples, typical). Through the 240 kohm output resistors this moved the
+   settled DC level by 262 mV sigma, and mean less three sigma left -506 mV
+   of room to the copies' compliance. The resistors are now about 51 kohm,
+   which leaves 130 mV.
+
 5. Detector
 -----------
 
@@ -140,3 +213,9 @@ with its cause and its fix. All were seen on the schematic in ngspice.
    frequency, which read as 30 % to 40 % of overshoot. Each interval between
    steps now gets its envelope at its own frequency, and a test with a 2.5 %
    frequency step covers it.
+
+6.2 Harmonics read as envelope ripple
+   On the core bench, with I_C fixed and the amplitude near 35 uA, the
+   harmonics made an envelope sampled every quarter period read a steady
+   sine as 2 % ripple. The core post script samples the envelope once a
+   period.
