@@ -1,6 +1,6 @@
 droq_detector block bench
 * ============================================================================
-* detector.sp : droq_detector amplitude law and boost steering
+* detector.sp : droq_detector amplitude law and boost latch
 * ============================================================================
 
 .param vdd=1.8
@@ -19,8 +19,13 @@ Vr     vr     0   1.2
 Rpd    pds    pd  1k
 Vpd    pds    0   pwl(0 {vdd} 0.2u {vdd} 0.205u 0)
 
-* droq_bias outputs: iref2 and ibd sourced, I_B sunk through an NMOS output
-Iref2  vbench iref2 20u
+* droq_bias outputs: iref2 and ibd sourced, I_B sunk through an NMOS output.
+* iref2 leaves a PMOS mirror, as in droq_bias, so the comparison line cannot
+* rise above the supply. The mirror is large so that its own mismatch stays
+* near 0.4 %.
+Iref2  rfd    0     20u
+XRF1   rfd    rfd   vbench vbench sky130_fd_pr__pfet_01v8 W=64 L=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XRF2   iref2  rfd   vbench vbench sky130_fd_pr__pfet_01v8 W=64 L=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
 Ibd    vbench ibd   10u
 Ibb    vbench bbd   5u
 XBB1   bbd    bbd   0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -36,24 +41,25 @@ XIBC   ibcd   ibcd  0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 
 
 * Each leg is a transistor mirror carrying 28 uA with half of the signal, so
 * the net zd current is amp in quadrature plus the offsets offi and offq.
-* step lowers the amplitude from 8 us on, in whole cycles.
+* step lowers the amplitude from 8 us on, in whole cycles. The legs are
+* large so that their own mismatch stays near 0.3 % of the amplitude.
 Ipi    pdi 0 dc {28u+offi} sin({28u+offi} {amp/2} 2meg 0 0 0)
 Ipi2   pdi 0 dc 0 sin(0 {-step/2} 2meg 8u 0 0)
-XLPI1  pdi  pdi vbench vbench sky130_fd_pr__pfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XLPI2  zd_i pdi vbench vbench sky130_fd_pr__pfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XLPI1  pdi  pdi vbench vbench sky130_fd_pr__pfet_01v8 W=96 L=4 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XLPI2  zd_i pdi vbench vbench sky130_fd_pr__pfet_01v8 W=96 L=4 ad=27.84 as=27.84 pd=192.58 ps=192.58
 Ini    vbench ndi dc 28u sin(28u {-amp/2} 2meg 0 0 0)
 Ini2   vbench ndi dc 0 sin(0 {step/2} 2meg 8u 0 0)
-XLNI1  ndi  ndi 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XLNI2  zd_i ndi 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLNI1  ndi  ndi 0 0 sky130_fd_pr__nfet_01v8 W=32 L=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XLNI2  zd_i ndi 0 0 sky130_fd_pr__nfet_01v8 W=32 L=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 Ipq    pdq 0 dc {28u+offq} sin({28u+offq} {amp/2} 2meg 0 0 -90)
 Ipq2   pdq 0 dc 0 sin(0 {-step/2} 2meg 8u 0 -90)
-XLPQ1  pdq  pdq vbench vbench sky130_fd_pr__pfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XLPQ2  zd_q pdq vbench vbench sky130_fd_pr__pfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XLPQ1  pdq  pdq vbench vbench sky130_fd_pr__pfet_01v8 W=96 L=4 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XLPQ2  zd_q pdq vbench vbench sky130_fd_pr__pfet_01v8 W=96 L=4 ad=27.84 as=27.84 pd=192.58 ps=192.58
 Inq    vbench ndq dc 28u sin(28u {-amp/2} 2meg 0 0 -90)
 Inq2   vbench ndq dc 0 sin(0 {step/2} 2meg 8u 0 -90)
-XLNQ1  ndq  ndq 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XLNQ2  zd_q ndq 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLNQ1  ndq  ndq 0 0 sky130_fd_pr__nfet_01v8 W=32 L=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XLNQ2  zd_q ndq 0 0 sky130_fd_pr__nfet_01v8 W=32 L=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * ----------------------------------------------------------------------------
 * Block and its AGC load
@@ -78,6 +84,10 @@ let amps[5] = 23
 let errs = vector(6)
 let boosts = vector(6)
 let peaks = vector(6)
+let holdpi = vector(6)
+let holdni = vector(6)
+let holdpq = vector(6)
+let holdnq = vector(6)
 let idds = vector(6)
 let zimaxs = vector(6)
 let zimins = vector(6)
@@ -104,15 +114,19 @@ while k < 6
   meas tran zqmin min v(zd_q) from=6u to=8u
   meas tran iddm avg i(vdd) from=7u to=8u
   let errs[k] = (errm - vrm)*1000
+  let holdpi[k] = h1*1e6
+  let holdni[k] = h2*1e6
+  let holdpq[k] = h3*1e6
+  let holdnq[k] = h4*1e6
   let boosts[k] = ibcm*1e6
-  let peaks[k] = (h1 + h2 + h3 + h4)*8e6
+  let peaks[k] = (h1 + h2 + h3 + h4)*1e6
   let e = errs[k]
   let b = boosts[k]
   let p = peaks[k]
   echo "amp_ua = $&a"
   echo "  err_mv = $&e"
   echo "  boost_ua = $&b"
-  echo "  held_sum_x8_ua = $&p"
+  echo "  held_sum_ua = $&p"
   let idds[k] = -iddm*1e6
   let zimaxs[k] = (zimax - vrm)*1000
   let zimins[k] = (zimin - vrm)*1000
@@ -121,8 +135,9 @@ while k < 6
   let k = k + 1
 end
 
-* gain from 18.5 to 21 uA, and the R1 figures at 20 uA
-let gain_mv_per_ua = (errs[3] - errs[4])/2.5
+* Below the latch threshold err rests at vr, so the gain is taken from 20 to
+* 21 uA, both above it, and the R1 figures at 20 uA.
+let gain_mv_per_ua = (errs[0] - errs[4])/1
 let err_mv = errs[0]
 let err_ua = err_mv/gain_mv_per_ua
 let r1_error_pct = 100*err_ua/20
@@ -138,6 +153,14 @@ let zd_q_min_mv = zqmins[0]
 let zd_max_at_23_mv = zqmaxs[5]
 let zd_min_at_23_mv = zqmins[5]
 echo "gain_mv_per_ua = $&gain_mv_per_ua"
+let hold_pi_ua = holdpi[0]
+let hold_ni_ua = holdni[0]
+let hold_pq_ua = holdpq[0]
+let hold_nq_ua = holdnq[0]
+echo "hold_pi_ua = $&hold_pi_ua"
+echo "hold_ni_ua = $&hold_ni_ua"
+echo "hold_pq_ua = $&hold_pq_ua"
+echo "hold_nq_ua = $&hold_nq_ua"
 echo "err_mv = $&err_mv"
 echo "err_ua = $&err_ua"
 echo "r1_error_pct = $&r1_error_pct"

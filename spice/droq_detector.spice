@@ -1,5 +1,5 @@
 * ============================================================================
-* droq_detector.spice : peak-to-peak amplitude detector and boost steering
+* droq_detector.spice : peak amplitude detector and boost latch
 * ============================================================================
 
 .subckt droq_detector vdd vss zd_i zd_q iref2 ibb ibd err ibc vr pd
@@ -11,8 +11,8 @@
 * so the reading is (A_i + A_q)/2 taken peak to peak. A DC offset on an input
 * adds to one half and subtracts from the other, so it cancels without a DC
 * loop, and quadrature does not matter because each phase is held on its own.
-* Every ratioed device is a repeated unit of one width: nf fingers and mixed
-* widths move the ratio by up to 16 % between the sign-off corners.
+* Every ratioed device is a repeated unit of one geometry: nf fingers and
+* mixed widths move the ratio by up to 16 % between the sign-off corners.
 
 * ----------------------------------------------------------------------------
 * Power-down complement
@@ -57,9 +57,10 @@ XBPZ   pbs   pdb   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.122 as=0
 XBCN   vcp   ibd   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=4    ad=0.122 as=0.122 pd=1.42 ps=1.42   $ about 0.3 uA
 XBCP   vcp   vcp   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak diode puts the fold nodes 0.25 to 0.35 V below vdd
 
-* Droop bias, four units shared by sixteen droop devices. A quarter of this
-* droop left the holds far above a falling amplitude after an overshoot, and
-* the AGC then pulled the oscillation down to half its target.
+* Droop bias, four units into sixteen diodes, 25 nA for each droop device.
+* A quarter of this droop left the holds far above a falling amplitude after
+* an overshoot, and the AGC then pulled the oscillation down to half its
+* target.
 XBDP1  ndr   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=8    ad=0.29  as=0.29  pd=2.58 ps=2.58
 XBDP2  ndr   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=8    ad=0.29  as=0.29  pd=2.58 ps=2.58
 XBDP3  ndr   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=8    ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -134,17 +135,17 @@ XGXIB  dxi   vcp   fxi   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16  as=1
 XGRIA  dri   vcp   fri   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16  as=1.16  pd=8.58 ps=8.58
 XGRIB  dri   vcp   fri   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16  as=1.16  pd=8.58 ps=8.58
 XDXI   dxi   dxi   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58   $ NMOS mirror unit
-XDRI   dri   dri   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XDRI   dri   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * positive half, eight units under a cascode at vr
-XNCI1  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58   $ x8, 34 uA maximum
-XNCI2  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNCI3  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNCI4  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNCI5  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNCI6  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNCI7  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNCI8  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNCI1  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58   $ x8, 34 uA maximum
+XNCI2  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCI3  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCI4  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCI5  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCI6  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCI7  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCI8  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
 XNKI1  zd_i  vrd    nki   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58   $ cascode gives the copy the same drain voltage
 XNKI2  zd_i  vrd    nki   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
 XNKI3  zd_i  vrd    nki   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -157,12 +158,12 @@ XNKI8  zd_i  vrd    nki   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=
 * negative half, x2 then x4 through a PMOS diode
 XEXIA  pgi   dxi   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
 XEXIB  pgi   dxi   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XPGI   pgi   pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.5  ad=0.798 as=0.798 pd=6.08 ps=6.08   $ carries 1/4 of the output, keeps its pole high
+XPGI   pgi   pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58   $ carries 1/4 of the output
 XPGIZ  pgi   pdb   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPSIA  zd_i  pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.5  ad=0.798 as=0.798 pd=6.08 ps=6.08   $ x4, 0.35 V of Vsd is enough at slow_cold
-XPSIB  zd_i  pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.5  ad=0.798 as=0.798 pd=6.08 ps=6.08
-XPSIC  zd_i  pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.5  ad=0.798 as=0.798 pd=6.08 ps=6.08
-XPSID  zd_i  pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.5  ad=0.798 as=0.798 pd=6.08 ps=6.08
+XPSIA  zd_i  pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58   $ x4, 0.35 V of Vsd is enough at slow_cold, area for matching
+XPSIB  zd_i  pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58
+XPSIC  zd_i  pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58
+XPSID  zd_i  pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58
 
 * Loop compensation. The input node integrates on the MIM capacitor, and the
 * series resistor adds the zero that damps the low-current mirror poles.
@@ -171,9 +172,9 @@ XRCI   zd_i  cci   vss   sky130_fd_pr__res_high_po W=0.69 L=2                   
 CWZI   zd_i  vss   50f                                                                                  $ estimated wire load
 
 * quarter copies for the two holds
-XCNI   vni   pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.5  ad=0.798 as=0.798 pd=6.08 ps=6.08   $ 1/4 of the negative half
-XCPIA  cki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58   $ 1/4 of the positive half
-XCPIB  cki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XCNI   vni   pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58   $ 1/4 of the negative half
+XCPIA  cki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58   $ 1/4 of the positive half
+XCPIB  cki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
 XCKIA  pfi   vrd    cki   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
 XCKIB  pfi   vrd    cki   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
 XPFIA  pfi   pfi   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58   $ wide and long so the flip holds 1 %
@@ -231,16 +232,16 @@ XGXQB  dxq   vcp   fxq   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16  as=1
 XGRQA  drq   vcp   frq   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16  as=1.16  pd=8.58 ps=8.58
 XGRQB  drq   vcp   frq   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16  as=1.16  pd=8.58 ps=8.58
 XDXQ   dxq   dxq   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XDRQ   drq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XDRQ   drq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
 
-XNCQ1  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNCQ2  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNCQ3  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNCQ4  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNCQ5  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNCQ6  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNCQ7  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNCQ8  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNCQ1  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCQ2  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCQ3  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCQ4  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCQ5  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCQ6  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCQ7  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCQ8  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
 XNKQ1  zd_q  vrd    nkq   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
 XNKQ2  zd_q  vrd    nkq   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
 XNKQ3  zd_q  vrd    nkq   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -252,20 +253,20 @@ XNKQ8  zd_q  vrd    nkq   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=
 
 XEXQA  pgq   dxq   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
 XEXQB  pgq   dxq   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XPGQ   pgq   pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.5  ad=0.798 as=0.798 pd=6.08 ps=6.08
+XPGQ   pgq   pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58
 XPGQZ  pgq   pdb   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPSQA  zd_q  pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.5  ad=0.798 as=0.798 pd=6.08 ps=6.08
-XPSQB  zd_q  pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.5  ad=0.798 as=0.798 pd=6.08 ps=6.08
-XPSQC  zd_q  pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.5  ad=0.798 as=0.798 pd=6.08 ps=6.08
-XPSQD  zd_q  pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.5  ad=0.798 as=0.798 pd=6.08 ps=6.08
+XPSQA  zd_q  pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58
+XPSQB  zd_q  pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58
+XPSQC  zd_q  pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58
+XPSQD  zd_q  pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58
 
 XCCQ   ccq   vss   sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 XRCQ   zd_q  ccq   vss   sky130_fd_pr__res_high_po W=0.69 L=2
 CWZQ   zd_q  vss   50f                                                                                  $ estimated wire load
 
-XCNQ   vnq   pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.5  ad=0.798 as=0.798 pd=6.08 ps=6.08
-XCPQA  ckq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XCPQB  ckq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XCNQ   vnq   pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58
+XCPQA  ckq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XCPQB  ckq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
 XCKQA  pfq   vrd    ckq   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
 XCKQB  pfq   vrd    ckq   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
 XPFQA  pfq   pfq   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
@@ -285,127 +286,160 @@ XFCQD  vpq   pfq   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0
 * The hold device sinks from the cell node and the PMOS common gate passes
 * only the excess into the hold capacitor. The common gate sits at vss with
 * its body at vdd, so it stays off in reverse with 0.25 V to spare at
-* fast_hot. The hold device is eight narrow units to keep its gate area, and
-* so the triode-region kick into the hold, small.
+* fast_hot. Until the latch is armed every hold sits on a replica of the hold
+* unit at 0.42 uA, just above threshold, so the holds start close to their
+* working level and follow the boosted growth within a cycle or two. Hold
+* and copy are one long unit each, so the copy matches the
+* hold within about 1 % and the gate area, which kicks the hold as the cell
+* node swings, stays near that of eight narrow units.
+
+* hold preset
+XHRP   hpre  pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58     $ 0.42 uA
+XHRN   hpre  hpre  vss   vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58  as=0.58  pd=4.58 ps=4.58     $ hold unit as a diode
 
 * positive half, I
-XHPI1  vpi   hpi   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42   $ hold unit, 0.62 uA at 20 uA
-XHPI2  vpi   hpi   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHPI3  vpi   hpi   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHPI4  vpi   hpi   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHPI5  vpi   hpi   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHPI6  vpi   hpi   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHPI7  vpi   hpi   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHPI8  vpi   hpi   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XQPI   hpi   vss   vpi   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42   $ one-way charger
-XCHPI  hpi   vss   sky130_fd_pr__cap_mim_m3_1 W=31 L=31                                                $ 2 pF
-XDPI   hpi   ndr   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42   $ droop about 25 nA, follows a 15 % drop in 1 us
-XZPI   hpi   pd    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42   $ reset
-XOPI   err   hpi   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 1/8 of the hold into err
+XHPI   vpi   hpi   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58  as=0.58  pd=4.58 ps=4.58     $ hold unit, 5 uA at 20 uA
+XQPI   hpi   vss   vpi   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42     $ one-way charger
+XCHPI  hpi   vss   sky130_fd_pr__cap_mim_m3_1 W=31 L=31                                                  $ 2 pF
+XDPIA  hpi   ndr   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42     $ droop 2 x 25 nA, about 18 %/us of the held current
+XDPIB  hpi   ndr   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XZPI   hpi   armb  hpre  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42     $ preset until armed
+XOPI   iref2 hpi   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58  as=0.58  pd=4.58 ps=4.58     $ 1:1 copy of the hold into the comparison node
 
 * negative half, I
-XHNI1  vni   hni   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHNI2  vni   hni   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHNI3  vni   hni   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHNI4  vni   hni   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHNI5  vni   hni   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHNI6  vni   hni   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHNI7  vni   hni   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHNI8  vni   hni   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHNI   vni   hni   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58  as=0.58  pd=4.58 ps=4.58
 XQNI   hni   vss   vni   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCHNI  hni   vss   sky130_fd_pr__cap_mim_m3_1 W=31 L=31
-XDNI   hni   ndr   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XZNI   hni   pd    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XONI   err   hni   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDNIA  hni   ndr   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDNIB  hni   ndr   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XZNI   hni   armb  hpre  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XONI   iref2 hni   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * positive half, Q
-XHPQ1  vpq   hpq   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHPQ2  vpq   hpq   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHPQ3  vpq   hpq   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHPQ4  vpq   hpq   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHPQ5  vpq   hpq   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHPQ6  vpq   hpq   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHPQ7  vpq   hpq   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHPQ8  vpq   hpq   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHPQ   vpq   hpq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58  as=0.58  pd=4.58 ps=4.58
 XQPQ   hpq   vss   vpq   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCHPQ  hpq   vss   sky130_fd_pr__cap_mim_m3_1 W=31 L=31
-XDPQ   hpq   ndr   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XZPQ   hpq   pd    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XOPQ   err   hpq   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDPQA  hpq   ndr   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDPQB  hpq   ndr   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XZPQ   hpq   armb  hpre  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XOPQ   iref2 hpq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * negative half, Q
-XHNQ1  vnq   hnq   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHNQ2  vnq   hnq   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHNQ3  vnq   hnq   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHNQ4  vnq   hnq   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHNQ5  vnq   hnq   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHNQ6  vnq   hnq   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHNQ7  vnq   hnq   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHNQ8  vnq   hnq   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHNQ   vnq   hnq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58  as=0.58  pd=4.58 ps=4.58
 XQNQ   hnq   vss   vnq   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCHNQ  hnq   vss   sky130_fd_pr__cap_mim_m3_1 W=31 L=31
-XDNQ   hnq   ndr   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XZNQ   hnq   pd    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XONQ   err   hnq   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDNQA  hnq   ndr   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDNQB  hnq   ndr   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XZNQ   hnq   armb  hpre  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XONQ   iref2 hnq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
 * Comparison with iref2
 * ----------------------------------------------------------------------------
 
-* The held peaks read about 7 % low at typical (charge to lift a cell node
-* and droop between peaks) and the AGC settles with err about 14 mV above
-* vr, so the reference copy is trimmed to 0.9 of 1/8.
-XRD1   iref2 iref2 vss   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58   $ eight units, 2.5 uA each
-XRD2   iref2 iref2 vss   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XRD3   iref2 iref2 vss   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XRD4   iref2 iref2 vss   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XRD5   iref2 iref2 vss   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XRD6   iref2 iref2 vss   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XRD7   iref2 iref2 vss   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XRD8   iref2 iref2 vss   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XRC    rp    iref2 vss   vss sky130_fd_pr__nfet_01v8 W=0.9  L=2    ad=0.261 as=0.261 pd=2.38 ps=2.38   $ droop and offset trim, 2.25 uA
-XRPA   rp    rp    vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XRPB   rp    rp    vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XRPC   rp    rp    vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XRPD   rp    rp    vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XRPZ   rp    pdb   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XROA   err   rp    vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XROB   err   rp    vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XROC   err   rp    vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XROD   err   rp    vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+* The four hold copies sink from the iref2 line itself, so the comparison
+* needs no reference mirror. Each hold carries a quarter of its half-wave
+* peak, and the four together equal iref2 at the target amplitude.
 
-* The difference current flows into vr through 0.3 Mohm, so err crosses vr
-* at the target at every corner. vr carries at most about 0.5 uA, and only
-* while the amplitude is far from the target.
-XRE    err   vr    vss   sky130_fd_pr__res_high_po W=0.35 L=300                                         $ 0.3 Mohm, about 30 mV per uA of peak
+* Until the boost is latched off the line is a current comparator of its
+* own. It swings between the rails, err rests at vr and the AGC integrator
+* stays at its preset. The extra sinks on the line trip the latch when the
+* holds read 8.75 uA. Each hold sees its phase once a cycle, so during the
+* boosted growth (about 0.09 omega0) the holds lag the amplitude by about
+* 45 %, and the latch sets a little below the target.
+XPRE   iref2 pdb   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26     $ line high in power-down
+XTS1   tsd   ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58     $ 8.75 uA with XTS3 to XTS6, until the latch
+XTS3   tsd   ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XTS4   tsd   ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XTS5   tsd   ibd   tsh   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58     $ two units in series, 1.25 uA
+XTS6   tsh   ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XTS2   iref2 doneb tsd   vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+* The holds read about 12 % low at typical (kick of the hold gate as the
+* cell node falls, and droop between peaks), so one ibd unit trims the
+* comparison to the target.
+XTR    iref2 ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58     $ 2.5 uA
+
+* The line joins err about 0.4 us after the latch sets, once every hold has
+* seen its phase at the landed amplitude. Joined at once, the lagging holds
+* read low and the AGC drove the amplitude 30 % past the target. The
+* difference current then flows into vr through 15 kohm, 15 mV for each uA
+* of held peak.
+XSW    iref2 joinb err   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.35 ad=1.16  as=1.16  pd=8.58 ps=8.58     $ L 0.35 keeps its leakage off err
+XRE    err   vr    vss   sky130_fd_pr__res_high_po W=0.35 L=15                                          $ 15 kohm
 CWER   err   vss   20f                                                                                  $ estimated wire load
 
 * ----------------------------------------------------------------------------
-* Boost steering
+* Boost latch
 * ----------------------------------------------------------------------------
 
-* I_B mirror at 0.3, so the boosted growth stays near 0.07 omega0
-XBBD1  ibb   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=8    L=1    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ wide so the tail keeps saturation at slow_cold
-XBBD2  ibb   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=8    L=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
+* The latch sets once armed, when the comparison line falls or when no
+* boost current arrives (boost_dis), and clears only in power-down. The arm
+* delay keeps start-up transients on the line from setting it.
+XAR1   arm   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58     $ 0.42 uA into 0.2 pF, armed about 0.4 us after pd falls
+XCAR   arm   vss   sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XAR2   arm   pd    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XABP   armb  arm   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XABN   armb  arm   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* boost present, a unit copy of the I_B diode against a small sink
+XBP1   bp    ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78     $ 0.5 uA with boost
+XBP2   bp    ibd   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42     $ about 0.1 uA
+XBP3   bp    pd    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* u = not (cmp and bp), with long devices on the analog line
+XU1P   u     iref2 vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1    ad=0.244 as=0.244 pd=2.26 ps=2.26
+XU2P   u     bp    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XU1N   u     iref2 um    vss sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU2N   um    bp    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* set = arm and u
+XS1P   nset  arm   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS2P   nset  u     vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS1N   nset  arm   sm    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS2N   sm    u     vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS3P   set   nset  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS3N   set   nset  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* NOR latch, done = not (pd or doneb), doneb = not (set or done)
+XL1P   lm1   pd    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XL2P   done  doneb lm1   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XL1N   done  pd    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL2N   done  doneb vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL3P   lm2   set   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XL4P   doneb done  lm2   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XL3N   doneb set   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL4N   doneb done  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* join delay, 0.42 uA into 0.2 pF from the latch edge
+XJN1   jc    pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XJN2   join  doneb jc    vdd sky130_fd_pr__pfet_01v8 W=1    L=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XCJN   join  vss   sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XJN3   join  doneb vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJBP   joinb join  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XJBN   joinb join  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* Boost
+* ----------------------------------------------------------------------------
+
+* I_B, three of ten units of the ibb diode, so the boosted growth stays near
+* 0.07 omega0. It flows into ibc until the latch sets and then stops.
+XBB01  ibb   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78     $ wide so the tail keeps saturation at slow_cold
+XBB02  ibb   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
+XBB03  ibb   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
+XBB04  ibb   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
+XBB05  ibb   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
+XBB06  ibb   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
+XBB07  ibb   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
+XBB08  ibb   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
+XBB09  ibb   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
+XBB10  ibb   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
 XBBZ   ibb   pdb   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XBBT   bst   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=4.8  L=1    ad=1.39  as=1.39  pd=10.18 ps=10.18 $ 1.5 uA
-
-* Level shifters. The vr shifter is stronger so the steering centre falls
-* near err = vr + 220 mV, about 13 uA, and the boost is off at the target.
-XSEF   vdd   err   sle   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42   $ long, drops 0.9 V for tail headroom
-XSEI   sle   ibd   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=2    ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 0.5 uA
-XSRF1  vdd   vrd    slr   vss sky130_fd_pr__nfet_01v8 W=1.2  L=8    ad=0.348 as=0.348 pd=2.98 ps=2.98   $ three units against one
-XSRF2  vdd   vrd    slr   vss sky130_fd_pr__nfet_01v8 W=1.2  L=8    ad=0.348 as=0.348 pd=2.98 ps=2.98
-XSRF3  vdd   vrd    slr   vss sky130_fd_pr__nfet_01v8 W=1.2  L=8    ad=0.348 as=0.348 pd=2.98 ps=2.98
-XSRI   slr   ibd   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=2    ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* Steering pair, boost to ibc when err is high. The source resistors spread
-* the steering from the target down to about a third of it, because a sharp
-* boost edge and the peak holds' lag made the amplitude loop ring.
-XSPE   vss   sle   bse   vdd sky130_fd_pr__pfet_01v8 W=40   L=0.35 ad=11.6  as=11.6  pd=80.58 ps=80.58
-XSPR   ibc   slr   bsr   vdd sky130_fd_pr__pfet_01v8 W=40   L=0.35 ad=11.6  as=11.6  pd=80.58 ps=80.58
-XRSE   bst   bse   vss   sky130_fd_pr__res_high_po W=1    L=45                                            $ 15 kohm
-XRSR   bst   bsr   vss   sky130_fd_pr__res_high_po W=1    L=45
+XBT1   bst   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78     $ 1.5 uA
+XBT2   bst   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
+XBT3   bst   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
+XSPR   ibc   done  bst   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.35 ad=1.16  as=1.16  pd=8.58 ps=8.58     $ boost switch
 
 * estimated wire loads on the bias and reference nets
 CWRF   iref2 vss   20f                                                                                  $ estimated wire load
