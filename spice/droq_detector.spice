@@ -280,6 +280,87 @@ XFCQC  vpq   pfq   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0
 XFCQD  vpq   pfq   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
+* Return buffer for err
+* ----------------------------------------------------------------------------
+
+* A third follower, without hold copies, holds vrb at vrd. The comparison
+* current returns through it instead of into vr: fed into vr, 1 uA of error
+* moved vr by 14 mV and the iref steps of agc_step kicked the amplitude by
+* 10 %.
+XTBA   tb    ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XTBB   tb    ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XTBC   tb    ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XXBA   fxb   vrb   tb    vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16  as=1.16  pd=8.58 ps=8.58
+XXBB   fxb   vrb   tb    vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16  as=1.16  pd=8.58 ps=8.58
+XXBC   fxb   vrb   tb    vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16  as=1.16  pd=8.58 ps=8.58
+XXBD   fxb   vrb   tb    vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16  as=1.16  pd=8.58 ps=8.58
+XRBA   frb   vrd    tb    vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16  as=1.16  pd=8.58 ps=8.58
+XRBB   frb   vrd    tb    vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16  as=1.16  pd=8.58 ps=8.58
+XRBC   frb   vrd    tb    vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16  as=1.16  pd=8.58 ps=8.58
+XRBD   frb   vrd    tb    vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16  as=1.16  pd=8.58 ps=8.58
+
+XFXB01 fxb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XFXB02 fxb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XFXB03 fxb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XFXB04 fxb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XFXB05 fxb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XFXB06 fxb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XFXB07 fxb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XFXB08 fxb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XFXB09 fxb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XFXB10 fxb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XFRB01 frb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XFRB02 frb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XFRB03 frb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XFRB04 frb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XFRB05 frb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XFRB06 frb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XFRB07 frb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XFRB08 frb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XFRB09 frb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XFRB10 frb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+XKXB   vdd   vdd   fxb   vss sky130_fd_pr__nfet_01v8 W=1    L=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58
+XKRB   vdd   vdd   frb   vss sky130_fd_pr__nfet_01v8 W=1    L=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+XGXBA  dxb   vcp   fxb   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16  as=1.16  pd=8.58 ps=8.58
+XGXBB  dxb   vcp   fxb   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16  as=1.16  pd=8.58 ps=8.58
+XGRBA  drb   vcp   frb   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16  as=1.16  pd=8.58 ps=8.58
+XGRBB  drb   vcp   frb   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16  as=1.16  pd=8.58 ps=8.58
+XDXB   dxb   dxb   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XDRB   drb   drb   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+XNCB1  nkb   drb   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNCB2  nkb   drb   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNCB3  nkb   drb   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNCB4  nkb   drb   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNCB5  nkb   drb   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNCB6  nkb   drb   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNCB7  nkb   drb   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNCB8  nkb   drb   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNKB1  vrb   vrd    nkb   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNKB2  vrb   vrd    nkb   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNKB3  vrb   vrd    nkb   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNKB4  vrb   vrd    nkb   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNKB5  vrb   vrd    nkb   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNKB6  vrb   vrd    nkb   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNKB7  vrb   vrd    nkb   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNKB8  vrb   vrd    nkb   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+XEXBA  pgb   dxb   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XEXBB  pgb   dxb   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XPGB   pgb   pgb   vdd   vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.5  ad=0.798 as=0.798 pd=6.08 ps=6.08
+XPGBZ  pgb   pdb   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPSBA  vrb   pgb   vdd   vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.5  ad=0.798 as=0.798 pd=6.08 ps=6.08
+XPSBB  vrb   pgb   vdd   vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.5  ad=0.798 as=0.798 pd=6.08 ps=6.08
+XPSBC  vrb   pgb   vdd   vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.5  ad=0.798 as=0.798 pd=6.08 ps=6.08
+XPSBD  vrb   pgb   vdd   vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.5  ad=0.798 as=0.798 pd=6.08 ps=6.08
+
+XCCB   ccb   vss   sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+XRCB   vrb   ccb   vss   sky130_fd_pr__res_high_po W=0.69 L=2
+CWZB   vrb   vss   50f
+
+* ----------------------------------------------------------------------------
 * Peak holds
 * ----------------------------------------------------------------------------
 
@@ -363,10 +444,10 @@ XTR    iref2 ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0
 * The line joins err about 0.4 us after the latch sets, once every hold has
 * seen its phase at the landed amplitude. Joined at once, the lagging holds
 * read low and the AGC drove the amplitude 30 % past the target. The
-* difference current then flows into vr through 15 kohm, 15 mV for each uA
+* difference current then flows through 15 kohm into vrb, 15 mV for each uA
 * of held peak.
 XSW    iref2 joinb err   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.35 ad=1.16  as=1.16  pd=8.58 ps=8.58     $ L 0.35 keeps its leakage off err
-XRE    err   vr    vss   sky130_fd_pr__res_high_po W=0.35 L=15                                          $ 15 kohm
+XRE    err   vrb   vss   sky130_fd_pr__res_high_po W=0.35 L=15                                          $ 15 kohm
 CWER   err   vss   20f                                                                                  $ estimated wire load
 
 * ----------------------------------------------------------------------------
