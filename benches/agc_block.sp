@@ -48,7 +48,7 @@ Xagc  vdd 0 err ibc iba vr ready pd droq_agc
 
 .control
 set num_threads=1
-save i(Vic) i(Vdd) v(err) v(xagc.ctl) v(xagc.cap)
+save i(Vic) i(Vdd) v(err) v(xagc.ctl) v(xagc.cap) @m.xagc.xm0.msky130_fd_pr__nfet_01v8[id] @m.xagc.xm3.msky130_fd_pr__pfet_01v8[id] @m.xagc.xm4.msky130_fd_pr__pfet_01v8[id]
 option method=gear
 tran 2n 27u
 
@@ -86,6 +86,11 @@ meas tran ic_r2      find ic at=11.45u
 meas tran ic_pre_h   find ic at=19.995u
 meas tran ic_h1      find ic at=20.20u
 meas tran ic_h2      find ic at=20.45u
+
+* tail and fold sources while running
+meas tran tail_run   avg @m.xagc.xm0.msky130_fd_pr__nfet_01v8[id] from=2.60u to=2.95u
+meas tran fold_a_run avg @m.xagc.xm3.msky130_fd_pr__pfet_01v8[id] from=2.60u to=2.95u
+meas tran fold_b_run avg @m.xagc.xm4.msky130_fd_pr__pfet_01v8[id] from=2.60u to=2.95u
 
 * range and supply
 let slope = deriv(ic)*1e-6
@@ -142,6 +147,12 @@ else
   echo "idd_hold_ua = $&idd_hold_ua"
   echo "idd_pd_na = $&idd_pd_na"
   echo "ic_pd_na = $&ic_pd_na"
+  let tail_na = tail_run*1e9
+  let fold_a_na = abs(fold_a_run)*1e9
+  let fold_b_na = abs(fold_b_run)*1e9
+  echo "tail_na = $&tail_na"
+  echo "fold_a_na = $&fold_a_na"
+  echo "fold_b_na = $&fold_b_na"
 end
 .endc
 

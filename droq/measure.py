@@ -243,3 +243,63 @@ def step_overshoot(centres, amplitudes, step_time, end_time, before):
         raise MeasurementError("the amplitude did not step")
     extreme = after.max() if step > 0 else after.min()
     return 100.0 * (extreme - final) / step, final
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+def tone(time, values, rate, start, stop):
+    """Complex amplitude of one tone over a window of whole periods.
+
+    A Hann window keeps the 2 MHz ripple and the other tones, which sit whole
+    periods of the window apart, out of the estimate.
+    """
+    periods = (stop - start) * rate
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasurementError(f"{rate} Hz does not fit whole periods between {start} and {stop} s")
+    step = 1.0 / (rate * ENVELOPE_SAMPLES)
+    grid = np.arange(start, stop, step)
+    if time[0] > start or time[-1] < grid[-1]:
+        raise MeasurementError("the tone window lies outside the run")
+    uniform = np.interp(grid, time, values)
+    window = np.hanning(len(grid) + 1)[:-1]
+    return 2.0 * np.sum(window * uniform * np.exp(-2j * np.pi * rate * grid)) / np.sum(window)
+
+
+def loop_gain(time, injected, returned, rates, start, stop):
+    """Loop gain T = -returned / injected at each tone of a voltage injection.
+
+    injected is the node on the input side of the injection source and
+    returned the node on the output side, so a loop with negative feedback
+    has T near +K at low frequency.
+    """
+    return np.array([-tone(time, returned, rate, start, stop) / tone(time, injected, rate, start, stop)
+                     for rate in rates])
+
+
+def phase_margin(rates, gains):
+    """Crossover frequency and phase margin from loop gains at rising tones.
+
+    The magnitude and the phase are interpolated linearly against log
+    frequency between the two tones that bracket unity gain. The phase is
+    read in (-360, 0] degrees, so the margin is 180 plus the phase.
+    """
+    rates = np.asarray(rates, dtype=float)
+    if np.any(np.diff(rates) <= 0):
+        raise MeasurementError("the tones must rise in frequency")
+    magnitude = np.abs(gains)
+    above = magnitude >= 1.0
+    crossings = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(crossings) != 1 or not above[0] or above[-1]:
+        raise MeasurementError(f"the loop gain does not cross unity once between the tones: {magnitude}")
+    index = crossings[0]
+
+    phase = np.degrees(np.unwrap(np.angle(gains)))
+    phase -= 360.0 * np.ceil(phase[0] / 360.0)
+    log_rate = np.log(rates[index:index + 2])
+    log_magnitude = np.log(magnitude[index:index + 2])
+    fraction = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
+    crossover = np.exp(log_rate[0] + fraction * (log_rate[1] - log_rate[0]))
+    crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
+    return crossover, 180.0 + crossing_phase

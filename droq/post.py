@@ -131,12 +131,32 @@ def agc_step(folder):
     emit("step_pct", 100 * (worst["iout_i"][3] / worst["iout_i"][2] - 1))
 
 
+# ----------------------------------------------------------------------------
+# Amplitude loop gain
+# ----------------------------------------------------------------------------
+
+LOOP_TONES = (62.5e3, 125e3, 250e3, 500e3, 1000e3)
+LOOP_WINDOW = (10e-6, 42e-6)
+
+
+def agc_loop(folder):
+    """Crossover and phase margin of the amplitude loop from the injected tones."""
+    time, signals = read_wrdata(os.path.join(folder, "agc_loop.txt"), ["errd", "erra"])
+    gains = measure.loop_gain(time, signals["erra"], signals["errd"], LOOP_TONES, *LOOP_WINDOW)
+    for rate, gain in zip(LOOP_TONES, gains):
+        emit(f"gain_{rate / 1e3:g}k_db", 20 * np.log10(abs(gain)))
+    crossover, margin = measure.phase_margin(LOOP_TONES, gains)
+    emit("crossover_khz", crossover / 1e3)
+    emit("phase_margin_deg", margin)
+
+
 def unboosted(folder):
     """The wake-up bench with boost_dis high, run for 40 us."""
     wakeup(folder, UNBOOSTED_SETTLED_START)
 
 
-BENCHES = {"wakeup": wakeup, "unboosted": unboosted, "rewake": rewake, "agc_step": agc_step}
+BENCHES = {"wakeup": wakeup, "unboosted": unboosted, "rewake": rewake, "agc_step": agc_step,
+           "agc_loop": agc_loop}
 
 
 def main(arguments):

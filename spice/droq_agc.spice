@@ -125,10 +125,11 @@ XMO    ibc    ctl    vdd    vdd  sky130_fd_pr__pfet_01v8 W=2    L=1    ad=0.58  
 * Preset replica
 * ----------------------------------------------------------------------------
 
-* Twenty-six sink units from the iba line into twenty-four copies of XMO,
-* so the preset I_C is 26/24 of an iba unit, 1.35 uA, at the balance of the
-* loop. The 32.5 uA slews C_agc from vdd to the preset within 0.15 us.
-XMS01  sink   iba    vss    vss  sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 32.5 uA
+* Twenty-eight sink units from the iba line into twenty-four copies of XMO,
+* so the preset I_C is 28/24 of an iba unit, 1.46 uA. The balance is 1.29
+* to 1.47 uA over the corners, and the replica reads about 10 % low at
+* slow_cold. The 35 uA slews C_agc from vdd to the preset within 0.15 us.
+XMS01  sink   iba    vss    vss  sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 35 uA
 XMS02  sink   iba    vss    vss  sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMS03  sink   iba    vss    vss  sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMS04  sink   iba    vss    vss  sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -154,6 +155,8 @@ XMS23  sink   iba    vss    vss  sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  
 XMS24  sink   iba    vss    vss  sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMS25  sink   iba    vss    vss  sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMS26  sink   iba    vss    vss  sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMS27  sink   iba    vss    vss  sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMS28  sink   iba    vss    vss  sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMR01  rep    rep    vdd    vdd  sky130_fd_pr__pfet_01v8 W=2    L=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ copies of XMO
 XMR02  rep    rep    vdd    vdd  sky130_fd_pr__pfet_01v8 W=2    L=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMR03  rep    rep    vdd    vdd  sky130_fd_pr__pfet_01v8 W=2    L=1    ad=0.58  as=0.58  pd=4.58  ps=4.58

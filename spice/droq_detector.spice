@@ -424,30 +424,41 @@ XONQ   iref2 hnq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58  as=0
 
 * Until the boost is latched off the line is a current comparator of its
 * own. It swings between the rails, err rests at vr and the AGC integrator
-* stays at its preset. The extra sinks on the line trip the latch when the
-* holds read 8.75 uA. Each hold sees its phase once a cycle, so during the
+* stays at its preset. With the trim below, the extra sinks on the line trip
+* the latch when the holds read 9.6 uA. Each hold sees its phase once a cycle, so during the
 * boosted growth (about 0.09 omega0) the holds lag the amplitude by about
 * 45 %, and the latch sets a little below the target.
 XPRE   iref2 pdb   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26     $ line high in power-down
-XTS1   tsd   ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58     $ 8.75 uA with XTS3 to XTS6, until the latch
+XTS1   tsd   ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58     $ 8.75 uA with XTS2 to XTS5, until the latch
+XTS2   tsd   ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
 XTS3   tsd   ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XTS4   tsd   ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XTS5   tsd   ibd   tsh   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58     $ two units in series, 1.25 uA
-XTS6   tsh   ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XTS2   iref2 doneb tsd   vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XTS4   tsd   ibd   tsh   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58     $ two units in series, 1.25 uA
+XTS5   tsh   ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XTSW   iref2 doneb tsd   vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 * The holds read about 12 % low at typical (kick of the hold gate as the
-* cell node falls, and droop between peaks), so one ibd unit trims the
-* comparison to the target.
-XTR    iref2 ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58     $ 2.5 uA
+* cell node falls, and droop between peaks), and the output copy carries
+* about 4 % more than the detector copy reads, so two thirds of an ibd
+* unit trim the comparison to the target.
+XTR1   iref2 ibd   trm1  vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58     $ two stacks of three units, 1.67 uA
+XTR2   trm1  ibd   trm2  vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XTR3   trm2  ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XTR4   iref2 ibd   trm3  vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XTR5   trm3  ibd   trm4  vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XTR6   trm4  ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
 
-* The line joins err about 0.4 us after the latch sets, once every hold has
+* Until then err is tied to vr and the err resistor is open, since vrb
+* follows vr only through the filter of vrd and lags it by tens of mV for
+* about 2 us while vr settles after enable. The line
+* joins err about 0.4 us after the latch sets, once every hold has
 * seen its phase at the landed amplitude. Joined at once, the lagging holds
 * read low and the AGC drove the amplitude 30 % past the target. The
 * difference current then flows through 15 kohm into vrb, 15 mV for each uA
 * of held peak.
 XSW    iref2 joinb err   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.35 ad=1.16  as=1.16  pd=8.58 ps=8.58     $ L 0.35 keeps its leakage off err
-XRE    err   vrb   vss   sky130_fd_pr__res_high_po W=0.35 L=15                                          $ 15 kohm
+XSR    err   join  vr    vdd sky130_fd_pr__pfet_01v8 W=1    L=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58     $ err on vr until joined
+XSE    err   joinb ere   vdd sky130_fd_pr__pfet_01v8 W=32   L=0.35 ad=9.28  as=9.28  pd=64.58 ps=64.58   $ R_e open until joined, wide so it adds under 1 kohm
+XRE    ere   vrb   vss   sky130_fd_pr__res_high_po W=0.35 L=15                                          $ 15 kohm
 CWER   err   vss   20f                                                                                  $ estimated wire load
 
 * ----------------------------------------------------------------------------

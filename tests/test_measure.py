@@ -161,3 +161,68 @@ def test_missing_step_fails():
     centres = np.linspace(0, 6e-6, 241)
     with pytest.raises(MeasurementError):
         measure.step_overshoot(centres, np.full(241, 20e-6), 1e-6, 6e-6, 20e-6)
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+TONES = np.array([62.5e3, 125e3, 250e3, 500e3, 1000e3])
+
+
+def pi_loop(rates, crossover, zero):
+    """Loop gain K (1 + s/wz) / s^2 scaled to unity at the crossover."""
+    s = 2j * np.pi * np.asarray(rates)
+    shape = (1 + s / (2 * np.pi * zero)) / s ** 2
+    at_crossover = abs((1 + 1j * crossover / zero) / (2j * np.pi * crossover) ** 2)
+    return shape / at_crossover
+
+
+def injected_pair(gains, amplitude=1e-3, start=10e-6):
+    """Node voltages either side of the injection for the given loop gains."""
+    time = time_axis(42e-6)
+    running = np.clip(time - start, 0, None)
+    injected = np.zeros_like(time)
+    returned = np.zeros_like(time)
+    for rate, gain in zip(TONES, gains):
+        phase = 2 * np.pi * rate * running
+        injected += amplitude * np.sin(phase)
+        returned -= amplitude * abs(gain) * np.sin(phase + np.angle(gain))
+    # a 2 MHz ripple and a DC level that the tones must not pick up
+    returned += 1.2 + 3e-3 * np.sin(2 * np.pi * 2.02e6 * time)
+    return time, injected + 1.2, returned
+
+
+def test_loop_gain_of_known_tones():
+    gains = pi_loop(TONES, 200e3, 80e3)
+    time, injected, returned = injected_pair(gains)
+    measured = measure.loop_gain(time, injected, returned, TONES, 10e-6, 42e-6)
+    assert np.abs(measured) == pytest.approx(np.abs(gains), rel=0.02)
+    assert np.angle(measured) == pytest.approx(np.angle(gains), abs=0.02)
+
+
+@pytest.mark.parametrize("crossover, zero", [(200e3, 80e3), (150e3, 150e3)])
+def test_phase_margin_of_a_pi_loop(crossover, zero):
+    crossing, margin = measure.phase_margin(TONES, pi_loop(TONES, crossover, zero))
+    assert crossing == pytest.approx(crossover, rel=0.05)
+    assert margin == pytest.approx(np.degrees(np.arctan(crossover / zero)), abs=2.0)
+
+
+def test_positive_feedback_reads_as_no_margin():
+    # the returned signal with its sign flipped turns the margin into its complement
+    gains = -pi_loop(TONES, 200e3, 80e3)
+    _, margin = measure.phase_margin(TONES, gains)
+    assert margin == pytest.approx(np.degrees(np.arctan(200 / 80)) - 180, abs=2.0)
+
+
+def test_loop_gain_without_a_crossover_fails():
+    with pytest.raises(MeasurementError):
+        measure.phase_margin(TONES, 10 * pi_loop(TONES, 2000e3, 800e3))
+    with pytest.raises(MeasurementError):
+        measure.phase_margin(TONES, pi_loop(TONES, 20e3, 8e3))
+
+
+def test_tone_outside_whole_periods_fails():
+    time, injected, _ = injected_pair(pi_loop(TONES, 200e3, 80e3))
+    with pytest.raises(MeasurementError):
+        measure.tone(time, injected, 70e3, 10e-6, 42e-6)

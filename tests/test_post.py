@@ -139,3 +139,30 @@ def test_agc_step_follows_the_frequency_of_each_interval(tmp_path, monkeypatch, 
     assert figures["overshoot_up_pct"] == pytest.approx(20.0, abs=2.5)
     assert figures["overshoot_down_pct"] == pytest.approx(10.0, abs=2.5)
     assert figures["step_pct"] == pytest.approx(5.0, abs=0.3)
+
+
+# ----------------------------------------------------------------------------
+# Amplitude loop bench
+# ----------------------------------------------------------------------------
+
+def test_agc_loop_prints_crossover_and_margin(tmp_path, monkeypatch, capsys):
+    tones = np.array(post.LOOP_TONES)
+    s = 2j * np.pi * tones
+    gains = (1 + s / (2 * np.pi * 80e3)) / s ** 2
+    gains /= abs((1 + 200j / 80) / (2j * np.pi * 200e3) ** 2)
+    time = time_axis(42e-6)
+    running = np.clip(time - 10e-6, 0, None)
+    erra = 1.2 + sum(1e-3 * np.sin(2 * np.pi * rate * running) for rate in tones)
+    errd = 1.2 - sum(1e-3 * abs(gain) * np.sin(2 * np.pi * rate * running + np.angle(gain))
+                     for rate, gain in zip(tones, gains))
+    write_wrdata(tmp_path / "agc_loop.txt", time, [errd, erra])
+    status, figures = run_post(monkeypatch, capsys, tmp_path, "agc_loop")
+    assert status == 0
+    assert figures["crossover_khz"] == pytest.approx(200.0, rel=0.05)
+    assert figures["phase_margin_deg"] == pytest.approx(np.degrees(np.arctan(2.5)), abs=2.0)
+
+
+def test_agc_loop_without_its_waveform_fails(tmp_path, monkeypatch, capsys):
+    status, figures = run_post(monkeypatch, capsys, tmp_path, "agc_loop")
+    assert status == 1
+    assert figures == {}
