@@ -159,7 +159,10 @@ def envelope(time, values, rate, start, stop, step_fraction=0.25):
     """Amplitude of the fundamental in a one-period window sliding by a quarter period.
 
     A whole-period fit ignores the DC and the harmonics, so the envelope does
-    not read distortion or an electrode offset as amplitude.
+    not read distortion or an electrode offset as amplitude. The harmonics
+    are fitted beside the fundamental because the drift term is not
+    orthogonal to them: fitted alone, the second harmonic leaked into the
+    fundamental by window phase and a steady sine read 1.5 uA of ripple.
     """
     period = 1.0 / rate
     grid = np.arange(start, stop, period / ENVELOPE_SAMPLES)
@@ -175,7 +178,7 @@ def envelope(time, values, rate, start, stop, step_fraction=0.25):
         # exactly one period of samples, so DC and harmonics stay orthogonal
         window = slice(middle - half, middle + half)
         amplitudes[index] = harmonic_fit(grid[window], uniform[window], rate,
-                                         harmonics=1, drift=True)[0][1]
+                                         drift=True)[0][1]
     return centres, amplitudes
 
 
