@@ -71,6 +71,15 @@ extracted core.
    vr by about 0.5 V, and the core relaxed at about 360 kHz. The detector
    copies now return to a separate bench source.
 
+1.10 Frequency low with the temperature slope on the extracted core
+   With I_F given its temperature slope and the core extracted, the
+   frequency read 1.916 MHz at typical, 1.641 MHz at slow_cold and
+   2.198 MHz at fast_hot (wakeup bench), so the typical row and the
+   slow_cold row both missed. Most of the drop came from the ripple that
+   the output resistors put on vr (4.12). Once that was filtered, the z
+   capacitor units went from 34.1 um to 33.84 um square to centre the
+   frequency.
+
 2. Amplitude loop
 -----------------
 
@@ -173,6 +182,15 @@ extracted core.
    of room to the copies' compliance. The resistors are now about 51 kohm,
    which leaves 130 mV.
 
+4.12 Output resistors loaded vr at 2 MHz
+   With the output DC resistors cut to 51 kohm and returned into vr, their
+   2 MHz current of about 0.75 uA each put 3 mV of ripple on vr. At typical
+   the quadrature error rose from 0.30 deg to 1.69 deg and the frequency
+   fell from 2.038 MHz to 1.994 MHz (wakeup bench, extracted core, the same
+   run with 240 kohm and with 51 kohm). The resistors now return to vo, a
+   node held at vr through 21 kohm and decoupled by 20 pF, which gave
+   0.15 deg and 2.045 MHz in the same run.
+
 5. Detector
 -----------
 
@@ -219,3 +237,12 @@ extracted core.
    harmonics made an envelope sampled every quarter period read a steady
    sine as 2 % ripple. The core post script samples the envelope once a
    period.
+
+6.3 Second harmonic read as envelope ripple
+   The envelope fitted a DC term, a linear drift and the fundamental over
+   one period. The drift term is not orthogonal to the harmonics, so the
+   second harmonic leaked into the fundamental by window phase, and at
+   slow_cold a steady 20 uA sine read a zigzag of 1.5 uA peak to peak. The
+   agc_step figure at slow_cold fell from 72 % to 56 % once the harmonics
+   were fitted beside the fundamental. The core post script keeps its
+   one-period stride.

@@ -217,7 +217,7 @@ foreach cdta {1 2} {
 foreach device [concat $ibf_row $ibc_row] {
     device_cell [lindex $device 1] [lindex $device 2] [lindex $device 3]
 }
-device_cell c 33.42 33.42
+device_cell c 33.84 33.84
 device_cell c 34.8 34.8
 device_cell c 5.1 5.1
 
@@ -376,7 +376,7 @@ set top $y
 set cap_pitch_gap 4.5
 set upper_tracks {z1 z2 vss}
 set lower_tracks {vss vr kick z1}
-set z_size 33.42
+set z_size 33.84
 set vr_size 34.8
 set kick_size 5.1
 

@@ -355,8 +355,24 @@ XDV12 dv11 vss  vss sky130_fd_pr__res_high_po W=0.35 L=400
 * copies' mismatch leaves about 1.1 uA sigma of DC current, so the resistor
 * is held near 50 kohm to keep the settled level inside the copies'
 * compliance; it takes about 2.5 % of the signal current.
-XDI  iout_i vr  vss sky130_fd_pr__res_high_po W=0.35 L=50   $ 51 kohm at typical
-XDQ  iout_q vr  vss sky130_fd_pr__res_high_po W=0.35 L=50
+XDI  iout_i vo  vss sky130_fd_pr__res_high_po W=0.35 L=50   $ 51 kohm at typical
+XDQ  iout_q vo  vss sky130_fd_pr__res_high_po W=0.35 L=50
+
+* Return the output resistors through a filter, not into vr. Their 2 MHz
+* current of about 0.75 uA each put 3 mV of ripple on vr and 1.7 deg of
+* quadrature error at typical. The filter takes it to a few tenths of a mV,
+* and the output DC currents move vo by 30 mV sigma.
+XRO  vr     vo  vss sky130_fd_pr__res_high_po W=0.35 L=20   $ 21 kohm
+XCO1 vo     vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31         $ ten 2 pF units, 20 pF
+XCO2 vo     vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31
+XCO3 vo     vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31
+XCO4 vo     vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31
+XCO5 vo     vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31
+XCO6 vo     vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31
+XCO7 vo     vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31
+XCO8 vo     vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31
+XCO9 vo     vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31
+XCO10 vo    vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -30,15 +30,15 @@ XMCO   ibc  pd   vss  vss  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29
 XCDTA1 vdd vss x2b x2 z1 iout_i zd_i x1 x1b vr ibf ibc pd droq_cdta
 XCDTA2 vdd vss x1 x1b z2 iout_q zd_q x2 x2b vr ibf ibc pd droq_cdta
 
-* z capacitors, four 2.2 pF units each, sized to centre the frequency
-XC11   z1   vss  sky130_fd_pr__cap_mim_m3_1 W=33.42 L=33.42
-XC12   z1   vss  sky130_fd_pr__cap_mim_m3_1 W=33.42 L=33.42
-XC13   z1   vss  sky130_fd_pr__cap_mim_m3_1 W=33.42 L=33.42
-XC14   z1   vss  sky130_fd_pr__cap_mim_m3_1 W=33.42 L=33.42
-XC21   z2   vss  sky130_fd_pr__cap_mim_m3_1 W=33.42 L=33.42
-XC22   z2   vss  sky130_fd_pr__cap_mim_m3_1 W=33.42 L=33.42
-XC23   z2   vss  sky130_fd_pr__cap_mim_m3_1 W=33.42 L=33.42
-XC24   z2   vss  sky130_fd_pr__cap_mim_m3_1 W=33.42 L=33.42
+* z capacitors, four 2.3 pF units each, sized to centre the frequency
+XC11   z1   vss  sky130_fd_pr__cap_mim_m3_1 W=33.84 L=33.84
+XC12   z1   vss  sky130_fd_pr__cap_mim_m3_1 W=33.84 L=33.84
+XC13   z1   vss  sky130_fd_pr__cap_mim_m3_1 W=33.84 L=33.84
+XC14   z1   vss  sky130_fd_pr__cap_mim_m3_1 W=33.84 L=33.84
+XC21   z2   vss  sky130_fd_pr__cap_mim_m3_1 W=33.84 L=33.84
+XC22   z2   vss  sky130_fd_pr__cap_mim_m3_1 W=33.84 L=33.84
+XC23   z2   vss  sky130_fd_pr__cap_mim_m3_1 W=33.84 L=33.84
+XC24   z2   vss  sky130_fd_pr__cap_mim_m3_1 W=33.84 L=33.84
 
 * ----------------------------------------------------------------------------
 * Reference decoupling
