@@ -56,15 +56,14 @@ Req    iout_q eq     2k
 Ceq    eq     0      10n ic={vhold}
 Cpq    iout_q 0      2p
 
-* core kick capacitor and z clamps (switch closed while ready is low)
+* core kick capacitor and z clamps, the core's own devices
 * vr and the z nodes start at the divider level that power-down holds
-Ckick  kick   0      65f
 .ic v(vr)={vhold}
 Cz1    z1     0      10p ic={vhold}
 Cz2    z2     0      10p ic={vhold}
-Sz1    vr     z1     0 ready swclamp
-Sz2    vr     z2     0 ready swclamp
-.model swclamp sw vt={-vdd/2} vh=0.05 ron=2k roff=1e12
+XCK    kick   z1     sky130_fd_pr__cap_mim_m3_1 W=5.1 L=5.1
+XMK1   z1     ready  vr  vdd sky130_fd_pr__pfet_01v8 W=20 L=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMK2   z2     ready  vr  vdd sky130_fd_pr__pfet_01v8 W=20 L=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * pd fan-out into the other blocks
 Cpd    pd     0      0.5p

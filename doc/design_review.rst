@@ -95,7 +95,7 @@ budget. All figures are from the schematic.
      - A gated iref path lets the bench source push the pin into a junction.
      - iref flows into an ungated NMOS diode.
      - powerdown prints the iref pin voltage
-     - Closed: 0.63 V, 0.67 V, 0.58 V.
+     - Closed: 0.66 V, 0.70 V, 0.63 V.
    * - R10
      - M
      - Storage nodes drift in a long power-down.

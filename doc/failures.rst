@@ -173,6 +173,20 @@ extracted core.
    of room to the copies' compliance. The resistors are now about 51 kohm,
    which leaves 130 mV.
 
+4.12 I_F mismatch from the reference mirrors
+   I_F read 2.6 % sigma over mean under 30 fixed seeds of droq_bias alone
+   (bias_startup, typical), against 2 %. A sum of each device's kit Vth and
+   resistor mismatch times its sensitivity gave 2.5 %. Half came from the
+   PMOS reference mirror (the diode and the three I_F legs at W/L 16/2 and
+   gm/Id near 12), whose 15 uA reaches a 10 uA I_F, and most of the rest from
+   the I_P mirror, the XTK copy and the NMOS iref mirror. The XTC and XTP
+   units gave under 0.3 %. Every PMOS unit on the gate line is now W/L 16/4
+   (its eighth-size copies W/L 2/4), the I_P mirror is W/L 16/8, and the iref
+   diode, feed and boost units with their small copies are L 8. The sum is
+   1.6 % and the 30-seed run reads 1.64 %. The longer units cost about 1 %
+   of I_F, which the I_C resistor units won back at 3.16 um. The larger gate
+   line adds about 0.1 us to the ready delay.
+
 5. Detector
 -----------
 

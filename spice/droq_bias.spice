@@ -26,7 +26,7 @@ XL5N bon   runb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 p
 
 * Ready delay, an eighth of a mirror unit charging a MIM capacitor. The small
 * device keeps the drain swing of the delay node from kicking pgate.
-XDP  delay pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.6 uA, stops once delay reaches vdd
+XDP  delay pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=4    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.6 uA, stops once delay reaches vdd
 XDC  delay vss   sky130_fd_pr__cap_mim_m3_1 W=15 L=15                                             $ 0.46 pF, 0.3 to 0.5 us with the mirror start-up
 XDN  delay runb  vss vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset in power-down
 
@@ -94,7 +94,7 @@ XGF   gfoot en    vss vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 
 
 * threshold sense against an iref copy, and buffer
 XGD   gsense gtap vdd vdd sky130_fd_pr__pfet_01v8 W=1    L=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGK   gsense iref vss vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 0.6 uA
+XGK   gsense iref vss vss sky130_fd_pr__nfet_01v8 W=2    L=8    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 0.6 uA
 XGIP  gsenseb gsense vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XGIN  gsenseb gsense vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XGJP  good  gsenseb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -105,8 +105,8 @@ XGJN  good  gsenseb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.1
 * ----------------------------------------------------------------------------
 
 * reference diode, never gated so the bench source, not vdd, feeds it in power-down
-XR1  iref  iref  vss vss sky130_fd_pr__nfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ two 5 uA units, pin near 0.63 V
-XR2  iref  iref  vss vss sky130_fd_pr__nfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR1  iref  iref  vss vss sky130_fd_pr__nfet_01v8 W=16   L=8    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ two 5 uA units, L 8 for I_F matching
+XR2  iref  iref  vss vss sky130_fd_pr__nfet_01v8 W=16   L=8    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Legs are gated by drain switches, so iref keeps its gate charge through
 * power-down and the mirror starts without a dip on the reference.
@@ -118,26 +118,26 @@ XR2  iref  iref  vss vss sky130_fd_pr__nfet_01v8 W=16   L=4    ad=4.64 as=4.64 p
 XSF  pgate run   fcas   vss sky130_fd_pr__nfet_01v8 W=2  L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCF  fcas  vr    fdrain vss sky130_fd_pr__nfet_01v8 W=4  L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCB  fcas  settle fdrain vss sky130_fd_pr__nfet_01v8 W=2  L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XF1  fdrain iref vss vss sky130_fd_pr__nfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XF2  fdrain iref vss vss sky130_fd_pr__nfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XF1  fdrain iref vss vss sky130_fd_pr__nfet_01v8 W=16   L=8    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XF2  fdrain iref vss vss sky130_fd_pr__nfet_01v8 W=16   L=8    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * I_B sink, one unit against the two of I_F, off with boost_dis or in power-down
 XSB  ibb   bon   bdrain vss sky130_fd_pr__nfet_01v8 W=2   L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB1  bdrain iref vss vss sky130_fd_pr__nfet_01v8 W=16  L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XB1  bdrain iref vss vss sky130_fd_pr__nfet_01v8 W=16  L=8    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ----------------------------------------------------------------------------
 * Reference mirror, PMOS side
 * ----------------------------------------------------------------------------
 
-* PMOS diode and its power-down pull-up (unit W/L 16/2 at 5 uA)
-XP1  pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XP2  pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+* PMOS diode and its power-down pull-up (unit W/L 16/4 at 5 uA)
+XP1  pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ L 4, not 2, halves this mirror's share of the I_F mismatch
+XP2  pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 XSP1 pgate run   vdd vdd sky130_fd_pr__pfet_01v8 W=1    L=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * I_F, 15 uA less the XTK copy of XTC (5 uA), so 10 uA near 27 C
-XO1  ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XO2  ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XO10 ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO1  ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO2  ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO10 ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ----------------------------------------------------------------------------
 * I_F temperature slope
@@ -151,7 +151,7 @@ XO10 ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 p
 * resistor corner scales the slope but not I_F near 27 C, where they cancel.
 
 * I_C loop: XTC holds tref at its own Vgs through the follower XTF
-XTQ   tgate pgate vdd  vdd sky130_fd_pr__pfet_01v8 W=16 L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ one unit, 5 uA
+XTQ   tgate pgate vdd  vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ one unit, 5 uA
 XTC   tgate tref  vss  vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58  $ weak inversion, about -0.7 mV/K
 XTF   ibf   tgate tref vss sky130_fd_pr__nfet_01v8 W=40 L=0.5  ad=11.6 as=11.6 pd=80.58 ps=80.58  $ sinks I_C from ibf, low Vgs for headroom at 1.62 V
 XTCC  tgate vss   sky130_fd_pr__cap_mim_m3_1 W=34 L=34                                                $ 2.3 pF, loop dominant pole
@@ -161,39 +161,40 @@ XTPR  tgate run   vr   vdd sky130_fd_pr__pfet_01v8 W=1  L=0.35 ad=0.29 as=0.29 p
 * which leads I_P while tref rises, never starves ibf at enable.
 XTK   ibf   tref  vss  vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
 
-* I_C resistor, thirty-two units
-XTRC1  tref  tc1   vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC2  tc1   tc2   vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC3  tc2   tc3   vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC4  tc3   tc4   vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC5  tc4   tc5   vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC6  tc5   tc6   vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC7  tc6   tc7   vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC8  tc7   tc8   vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC9  tc8   tc9   vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC10 tc9   tc10  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC11 tc10  tc11  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC12 tc11  tc12  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC13 tc12  tc13  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC14 tc13  tc14  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC15 tc14  tc15  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC16 tc15  tc16  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC17 tc16  tc17  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC18 tc17  tc18  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC19 tc18  tc19  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC20 tc19  tc20  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC21 tc20  tc21  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC22 tc21  tc22  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC23 tc22  tc23  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC24 tc23  tc24  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC25 tc24  tc25  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC26 tc25  tc26  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC27 tc26  tc27  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC28 tc27  tc28  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC29 tc28  tc29  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC30 tc29  tc30  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC31 tc30  tc31  vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRC32 tc31  vss   vss sky130_fd_pr__res_high_po W=1 L=3.125
+* I_C resistor, thirty-two units. The units are 3.16 um, not 3.125 um, to
+* restore the 1 % of I_F that the longer mirror units cost.
+XTRC1  tref  tc1   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC2  tc1   tc2   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC3  tc2   tc3   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC4  tc3   tc4   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC5  tc4   tc5   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC6  tc5   tc6   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC7  tc6   tc7   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC8  tc7   tc8   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC9  tc8   tc9   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC10 tc9   tc10  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC11 tc10  tc11  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC12 tc11  tc12  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC13 tc12  tc13  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC14 tc13  tc14  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC15 tc14  tc15  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC16 tc15  tc16  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC17 tc16  tc17  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC18 tc17  tc18  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC19 tc18  tc19  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC20 tc19  tc20  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC21 tc20  tc21  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC22 tc21  tc22  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC23 tc22  tc23  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC24 tc23  tc24  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC25 tc24  tc25  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC26 tc25  tc26  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC27 tc26  tc27  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC28 tc27  tc28  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC29 tc28  tc29  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC30 tc29  tc30  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC31 tc30  tc31  vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRC32 tc31  vss   vss sky130_fd_pr__res_high_po W=1 L=3.16
 
 * I_P, eight units of XTC on seven resistor units, copied 1:2 into ibf
 XTP1  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
@@ -211,9 +212,9 @@ XTRP4  pc3   pc4   vss sky130_fd_pr__res_high_po W=1 L=3.125
 XTRP5  pc4   pc5   vss sky130_fd_pr__res_high_po W=1 L=3.125
 XTRP6  pc5   pc6   vss sky130_fd_pr__res_high_po W=1 L=3.125
 XTRP7  pc6   vss   vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTD   ptat  ptat  psup vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XTO1  ibf   ptat  psup vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XTO2  ibf   ptat  psup vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTD   ptat  ptat  psup vdd sky130_fd_pr__pfet_01v8 W=16 L=8    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ L 8, its Vth mismatch reaches I_F twice over
+XTO1  ibf   ptat  psup vdd sky130_fd_pr__pfet_01v8 W=16 L=8    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTO2  ibf   ptat  psup vdd sky130_fd_pr__pfet_01v8 W=16 L=8    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ptat is parked near its level in power-down, with the mirror's supply cut,
 * so I_P follows tref within tens of ns at enable. Left to float near
@@ -222,17 +223,17 @@ XTS   psup  pd    vdd  vdd sky130_fd_pr__pfet_01v8 W=8  L=0.35 ad=2.32 as=2.32 p
 XTPP  ptat  pd    dv8  vss sky130_fd_pr__nfet_01v8 W=1  L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a third of vdd from the vr divider
 
 * iref2, 20 uA
-XO3  iref2 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XO4  iref2 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XO5  iref2 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XO6  iref2 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO3  iref2 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO4  iref2 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO5  iref2 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO6  iref2 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ibd, 10 uA
-XO7  ibd   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XO8  ibd   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO7  ibd   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO8  ibd   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * iba, 5 uA
-XO9  iba   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO9  iba   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ----------------------------------------------------------------------------
 * vr replica
@@ -242,11 +243,11 @@ XO9  iba   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 p
 * impedance. The triode device under each takes the place of the core's tail
 * at about 0.4 V, and its gate at vr cancels most of the threshold shift over
 * the corners.
-XV1  vmain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 25 uA feed
-XV2  vmain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XV3  vmain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XV4  vmain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XV5  vmain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XV1  vmain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 25 uA feed
+XV2  vmain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XV3  vmain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XV4  vmain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XV5  vmain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 XA1  vmain vmain tail vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XA2  vmain vmain tail vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XT1  tail  vmain foot vss sky130_fd_pr__nfet_01v8 W=1    L=3    ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -258,8 +259,8 @@ XVS  foot  run   vss  vss sky130_fd_pr__nfet_01v8 W=8    L=0.15 ad=2.32 as=2.32 
 XVJ  vr    senseb vmain vdd sky130_fd_pr__pfet_01v8 W=8  L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * feed sense, trips at about 65 % of the unit current
-XFS1 sense pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFS2 sense iref  vss vss sky130_fd_pr__nfet_01v8 W=1.3  L=4    ad=0.38 as=0.38 pd=3.18 ps=3.18
+XFS1 sense pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFS2 sense iref  vss vss sky130_fd_pr__nfet_01v8 W=1.3  L=8    ad=0.38 as=0.38 pd=3.18 ps=3.18
 XFS3 sense runb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL17P senseb sense vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XL17N senseb sense vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -284,21 +285,21 @@ XVC  vr    vss   sky130_fd_pr__cap_mim_m3_1 W=31 L=31   $ 2 pF, holds vr through
 * falls, so no current step reaches vr.
 XSG  pgate settle pgs  vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pass switch, gate line only
 XSP2 pgs   settle vdd vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XW1   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XW2   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XW3   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XW4   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XW5   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XW6   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XW7   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XW8   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XW9   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XW10  vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XW11  vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XW12  vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XW13  vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XW14  vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XW15  vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW1   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW2   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW3   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW4   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW5   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW6   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW7   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW8   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW9   vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW10  vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW11  vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW12  vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW13  vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW14  vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XW15  vboost pgs  vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 XBA1 vboost vboost btail vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBA2 vboost vboost btail vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBA3 vboost vboost btail vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
