@@ -90,7 +90,8 @@ typical.
      - droq_bias
      - all
      - 1.19 V to 1.24 V over the corners in operation, held by a 4.8 Mohm
-       divider in power-down
+       divider in power-down, and follows iref through a 2.6 us filter after
+       ready
    * - pd, ready, kick
      - droq_bias
      - all

@@ -168,8 +168,10 @@ Each was run on the shortest bench that shows it.
        step, for a step up and a step down. The boost taper was widened and
        I_B reduced to 1.5 uA, which removed a limit cycle seen in the first
        closed-loop runs.
-     - Still open: the row reads 11 %, 48 % and 66 % (pending
-       agc_overshoot).
+     - Met at the bench's step time: 3.5 %, 14.0 % and 4.8 % (agc_step,
+       drawn core extracted) once the vr replica was fed through a 2.6 us
+       filter. The figure still depends on the phase of the step, up to
+       35 % at slow_cold (pending agc_step_phase).
    * - 5
      - The frequency holds only because the corners pair temperature with the
        capacitor corner.

@@ -85,6 +85,35 @@ extracted core.
    The err resistor was cut from 0.9 Mohm to 0.3 Mohm to keep err inside the
    steering range.
 
+2.2 Reference step moved vr and kicked the oscillation
+   The vr replica was fed straight from the PMOS gate line, so a 5 % step
+   of iref moved vr within about 0.3 us, by 11 mV at slow_cold and fast_hot.
+   vr sets the DC level of both z nodes, and a quick shift of that level
+   acts on the oscillation like a charge injected on z, about 12 % of the
+   z amplitude at a phase set by the step. The agc_step overshoot read
+   2.5 %, 56 % and 33 % (typical, slow_cold, fast_hot, extracted core).
+   In a diagnostic copy of the netlist, an ideal sink that cancelled the
+   step of the replica's feed brought slow_cold to 28 % and fast_hot to
+   5 %. The replica is now fed from a copy of the gate line
+   filtered by 440 kohm and 4.5 pF (about 2.6 us), bypassed from enable
+   until ready, so vr drifts to its new level without exciting the
+   oscillation. The overshoot reads 3.5 %, 14.0 % and 4.8 %. A filter of
+   880 kohm read 3.0 %, 16.5 % and 3.9 %, so the remainder is not set by
+   vr.
+
+2.3 Overshoot depends on the phase of the step
+   With the vr filter in place, moving the iref steps of agc_step later by
+   0.15 us, 0.30 us and 0.45 us at slow_cold gives 22 %, 35 % and 29 %
+   against 14 % at the bench's own timing. The step changes I_F, and with
+   it gm and the loss pair, within about 0.6 us, while I_C stays where the
+   integrator holds it. The frequency, and so the current amplitude at a
+   fixed z swing, moves 5.5 % at slow_cold and 3.1 % at fast_hot against a
+   5 % target, and the balance between gL and gC moves with it, so the
+   integrator must carry a step of the balance that it corrects over about
+   3 us. This is not mended. The next step is an I_C made as a fraction of
+   an I_F-derived current steered by the AGC, so that an iref step
+   rescales the balance at once.
+
 3. AGC
 ------
 

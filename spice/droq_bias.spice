@@ -242,23 +242,35 @@ XO9  iba   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 p
 * impedance. The triode device under each takes the place of the core's tail
 * at about 0.4 V, and its gate at vr cancels most of the threshold shift over
 * the corners.
-XV1  vmain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 25 uA feed
-XV2  vmain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XV3  vmain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XV4  vmain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XV5  vmain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XV1  vmain pfeed vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 25 uA feed
+XV2  vmain pfeed vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XV3  vmain pfeed vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XV4  vmain pfeed vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XV5  vmain pfeed vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
 XA1  vmain vmain tail vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XA2  vmain vmain tail vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XT1  tail  vmain foot vss sky130_fd_pr__nfet_01v8 W=1    L=3    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT2  tail  vmain foot vss sky130_fd_pr__nfet_01v8 W=1    L=3    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XVS  foot  run   vss  vss sky130_fd_pr__nfet_01v8 W=8    L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* The replica is fed from a filtered copy of pgate. vr sets the DC level of
+* the z nodes, and fed directly it moved 11 mV within 0.3 us on a 5 % step
+* of iref, which kicked the oscillation like a charge on z of about 12 % of
+* its amplitude. Through the filter (about 2.6 us) vr drifts to its new level
+* without exciting the oscillation. The bypass is closed from enable until
+* ready, so the feed starts with pgate.
+XRFD pgate pfeed vss sky130_fd_pr__res_high_po W=0.35 L=440                                          $ 440 kohm
+XCFD1 pfeed vdd  sky130_fd_pr__cap_mim_m3_1 W=33.5 L=33.5                                             $ 2.25 pF unit, to vdd like the sources
+XCFD2 pfeed vdd  sky130_fd_pr__cap_mim_m3_1 W=33.5 L=33.5
+XFBN pgate settle  pfeed vss sky130_fd_pr__nfet_01v8 W=2  L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ filter bypass until ready
+XFBP pgate settleb pfeed vdd sky130_fd_pr__pfet_01v8 W=2  L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * The replica joins vr only once its feed is up, so the held vr sees no dip
 * or bump while the gate lines start.
 XVJ  vr    senseb vmain vdd sky130_fd_pr__pfet_01v8 W=8  L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * feed sense, trips at about 65 % of the unit current
-XFS1 sense pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFS1 sense pfeed vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFS2 sense iref  vss vss sky130_fd_pr__nfet_01v8 W=1.3  L=4    ad=0.38 as=0.38 pd=3.18 ps=3.18
 XFS3 sense runb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL17P senseb sense vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -378,5 +390,6 @@ CW13 boost_dis vss 20f  $ estimated wire load
 CW14 pgs    vss 20f   $ estimated wire load
 CW15 tref   vss 30f   $ estimated wire load
 CW16 ptat   vss 30f   $ estimated wire load
+CW17 pfeed  vss 30f   $ estimated wire load
 
 .ends droq_bias
