@@ -29,15 +29,18 @@ in section 3.
      - vdd vss iout_i iout_q zd_i zd_q vr ibf ibc pd ready kick
    * - droq_detector
      - class-AB input followers on zd_i and zd_q held at vr, four peak holds
-       reset in power-down, comparison with 2 x iref, boost steering
+       reset in power-down with whole-unit 1:1 copies, comparison with
+       2 x iref, boost steering and the boost latch
      - vdd vss zd_i zd_q iref2 ibb ibd err ibc vr pd
    * - droq_agc
      - folded-cascode OTA, C_agc with its series zero, replica preset held
        until ready, I_C output
      - vdd vss err ibc iba vr ready pd
    * - droq_bias
-     - iref mirror bank, I_B, vr replica and its power-down divider, output DC
-       resistors, enable, ready and kick
+     - iref mirror bank with the temperature slope of I_F, I_B, vr replica
+       with its filtered feed and its power-down divider, supply-good
+       detector, output DC resistors returned to the filter node vo, enable,
+       ready and kick
      - vdd vss en boost_dis iref ibf ibb iref2 ibd iba vr pd ready kick
        iout_i iout_q
 
@@ -63,7 +66,8 @@ typical.
    * - ibf
      - droq_bias
      - droq_core
-     - I_F, 10 uA sourced into the core's NMOS diode
+     - I_F, 10 uA at 27 C sourced into the core's NMOS diode, rising with
+       temperature so that the main gm holds within 2 %
    * - ibb
      - droq_bias
      - droq_detector
@@ -85,7 +89,8 @@ typical.
      - droq_agc, droq_detector
      - droq_core
      - I_C, the AGC output plus the steered boost, sourced into the core's
-       NMOS diode; balance near 1.2 uA, preset 1.0 uA
+       NMOS diode; balance 1.3 to 1.5 uA over the corners, preset 1.46 uA
+       from 28 iba sink units into 24 copies of the output device
    * - vr
      - droq_bias
      - all
@@ -95,7 +100,8 @@ typical.
    * - pd, ready, kick
      - droq_bias
      - all
-     - full-swing logic; ready rises 0.38 us to 0.44 us after en
+     - full-swing logic; ready rises 0.39 us to 0.72 us after en over the
+       crossings (bias_block in make crossings)
    * - zd_i, zd_q
      - droq_core
      - droq_detector

@@ -7,6 +7,7 @@ DROQ plan review
 The plan was reviewed before any circuit was designed. Each case below is
 given with its severity, the fix that went into the plan or the circuit, and
 the run that covers it, with its state in the first transistor-level step.
+Section 3 gives the later states where the circuit has since changed.
 Severity H fails a row at every corner, M fails a row at one corner or a plan
 budget. All figures are from the schematic.
 
@@ -146,36 +147,189 @@ Each was run on the shortest bench that shows it.
    * - 1
      - With the output resistors opened in power-down the electrode capacitor
        drifts, and at first power-up it sits at 0 V.
-     - The output resistors stay connected to the held vr in power-down. The
-       wakeup and rewake benches start from the operating point in
-       power-down, which is the state after a long sleep at that corner.
-     - Long sleep handled. First power-up with the capacitor at 0 V is still
-       open (pending first_power_up).
+     - The output resistors stay connected in power-down, to the held vr
+       through the output filter node vo. The wakeup and rewake benches start
+       from the operating point in power-down, which is the state after a
+       long sleep at that corner.
+     - Long sleep handled. First power-up is stated in the README from the
+       first-power-up run and stays open (pending first_power_up).
    * - 2
      - Rows specified as extracted are judged only on the schematic.
-     - The core is not drawn yet. Every row is run on the schematic.
-     - Not built yet (pending core_layout).
+     - The core is drawn (layout/droq_core.tcl) and every row of the whole
+       circuit runs on the extracted core, including the crossing and
+       mismatch rows. The other blocks are schematic with estimated wire
+       loads.
+     - Closed: droq_core signs off with zero DRC errors, an LVS match and
+       core_phase_error met at the three corners.
    * - 3
-     - Output offset current through the 220 kohm output resistor moves the
-       output out of saturation over many bursts.
-     - The systematic output DC current is 0.05 uA at typical. The spread
-       under mismatch is not measured yet.
-     - Still open (pending output_offset).
+     - Output offset current through the output resistor moves the output
+       out of saturation over many bursts.
+     - The resistor was cut to 51 kohm and returns to a filtered copy of vr,
+       so the mismatch of the output copies moves the DC level by tens of
+       millivolts only.
+     - Closed: output_headroom_mismatch 186 mV of room at three sigma (output_offset, 30 samples at typical, drawn core extracted).
    * - 4
      - The boost path has little phase margin, and an overshoot given as a
        share of the envelope hides it.
-     - The agc_step figure is now the overshoot as a share of the amplitude
-       step, for a step up and a step down. The boost taper was widened and
-       I_B reduced to 1.5 uA, which removed a limit cycle seen in the first
-       closed-loop runs.
-     - Met at the bench's step time: 3.5 %, 14.0 % and 4.8 % (agc_step,
-       drawn core extracted) once the vr replica was fed through a 2.6 us
-       filter. The figure still depends on the phase of the step, up to
-       35 % at slow_cold (pending agc_step_phase).
+     - The agc_step figure is the overshoot as a share of the amplitude step,
+       for a step up and a step down. The boost is latched off once the
+       target is first reached, and the vr replica is fed through a 2.6 us
+       filter so that the iref step does not kick the oscillation.
+     - Met at the bench's step time: 3.3 %, 21.3 % and 3.7 % (agc_step, drawn core extracted). The figure depends on the phase of the step, up to 35 % at slow_cold (pending agc_step_phase).
    * - 5
      - The frequency holds only because the corners pair temperature with the
        capacitor corner.
-     - Confirmed on the whole circuit: 2.50 MHz at slow process, 1.62 V,
-       -20 C with low MIM and 1.64 MHz at fast process, 1.98 V, 85 C with
-       high MIM. I_F has no temperature slope yet.
-     - Still open (pending mim_crossings).
+     - I_F carries a temperature slope, and frequency, wake-up and amplitude
+       rows run at the temperature and supply crossings of each corner.
+     - Frequency met at every crossing (1.714 to 2.288 MHz). wakeup_crossings missed at two points (pending).
+
+3. Review of the first transistor-level circuit
+-----------------------------------------------
+
+The first whole circuit was read block by block and run at the corners, at
+the crossings, under mismatch and in mode changes. Each finding below is
+given with its fix, the run that covers it and its state. Severity H fails a
+row at every corner or under mismatch, M fails a row at one corner or a plan
+budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 4 28 28 20 25
+
+   * - ID
+     - Sev
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - C1
+     - H
+     - The AGC OTA offset was 45 mV sigma referred to err, and 4 of 40
+       instances never reached zero output.
+     - Fold sources at 37.5 nA against a 50 nA tail, long (W 2, L 8), with
+       the input pair in weak inversion (W 4, L 2).
+     - agc_offset row, 30 samples
+     - Closed: 4.04 mV sigma.
+   * - C2
+     - H
+     - Single small copies of the detector holds gave about 15 % sigma each
+       hold path and about 9 % for the detector reading.
+     - Whole-unit 1:1 hold copies, no nf ratios.
+     - detector_error_mismatch row, 30 samples; amplitude_i_mismatch and
+       amplitude_q_mismatch rows
+     - Open: the amplitude rows are met under mismatch (18.18 to 21.23 uA), but detector_error_mismatch spans -3.15 to 7.20 % and each hold path reads 3.2 to 4.2 % sigma (pending).
+   * - C3
+     - H
+     - The amplitude loop overshot 48 % at slow_cold and 66 % at fast_hot
+       after an iref step, and the slow_cold wake-up dipped on a preset below
+       balance.
+     - Zero below crossover, boost latched off at the target, preset at
+       balance, vr replica fed through a filter.
+     - agc_overshoot and agc_loop_margin rows at every corner
+     - Closed for the rows: agc_overshoot 3.3, 21.3 and 3.7 %, agc_loop_margin 49.0 to 50.2 deg. The step-phase dependence and the crossing wake-ups stay open (pending agc_step_phase, wakeup_crossings).
+   * - C4
+     - H
+     - With I_F flat in temperature the frequency left 1.70 to 2.30 MHz at
+       the crossings.
+     - I_F carries a temperature slope from a self-biased slope cell, with
+       its start-up and its loop margin shown by rows.
+     - gm_temperature, slope_startup, slope_loop_margin, frequency_crossings,
+       wakeup_crossings and amplitude crossing rows
+     - Open in part: gm_temperature 1.27 %, slope_loop_margin 83.4 deg and frequency_crossings met, slope_startup missed at slow_cold since the vo filter (failures 4.14), wakeup_crossings missed (pending).
+   * - C5
+     - H
+     - A supply ramp with en already high did not settle.
+     - A supply-good detector holds run low until vdd is high enough for the
+       core, so every hold, clamp and preset restarts as at an enable edge.
+     - powerup_wakeup, reenable_wakeup and short_enable_wakeup rows
+     - Open: reenable_wakeup 1.45 us and short_enable_wakeup 5.30 us met; powerup_wakeup 6.36 us at typical and bias_startup at slow_cold missed since the vo filter (failures 4.14).
+   * - C6
+     - M
+     - The loss-pair tail at slow_cold had less than its Vdsat across it.
+     - Tail resized for 100 mV above Vdsat at slow_cold.
+     - make margins (core_margins, slow_cold, schematic); THD rows
+     - Closed: the loss tail keeps 166 mV above Vdsat through the wake-up at slow_cold; THD -36.1 and -35.5 dBc there.
+   * - C7
+     - M
+     - nf ratios in the AGC tail reference moved the tail by 10 % at the
+       corners.
+     - Whole unit instances only. No netlist in spice/ uses nf.
+     - agc_block bench in make crossings; agc_offset row
+     - Closed: the AGC preset is 1.39 to 1.46 uA over the crossings.
+   * - C8
+     - M
+     - The settled amplitude was 5 to 10 % low at the corners.
+     - Detector reference and hold copies recentred.
+     - amplitude_i and amplitude_q rows
+     - Closed: 19.40 to 19.54 uA at the corners.
+   * - C9
+     - M
+     - The README left out pending items, pins and instantiation, and drew
+       the boost through droq_agc.
+     - README rewritten from the pending list and the netlist.
+     - Read against signoff/pending and spice/droq.spice at each change
+     - Closed for this state of the pending list.
+
+4. Review of the changed plan
+-----------------------------
+
+The plan was changed for C1 to C5 (summed holds replaced by whole-unit 1:1
+copies, the boost latch, the temperature slope of I_F, the supply-good
+detector and the output return). A fresh reading of the specification and
+the changed plan gave the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 4 40 25 25
+
+   * - ID
+     - Sev
+     - Failing case
+     - Covered by
+     - State
+   * - D1
+     - H
+     - The plan text still summed the held peaks where the circuit needs each
+       hold copied 1:1 and averaged.
+     - Plan text and doc/blocks.rst; detector rows
+     - Closed: the detector uses 1:1 copies.
+   * - D2
+     - M
+     - The delay of the holds adds phase lag inside the amplitude loop.
+     - agc_loop_margin row
+     - Closed: 49.0 to 50.2 deg.
+   * - D3
+     - M
+     - The wake-up budget must carry the growth term gm sin(phi) of the
+       path phases at every corner.
+     - wakeup and wakeup_crossings rows
+     - Open: wakeup met (5.40 us worst), wakeup_crossings missed (pending).
+   * - D4
+     - M
+     - The planned slope of I_F (0.42 %/K) had to hold gm within 2 % over
+       temperature.
+     - gm_temperature row
+     - Closed: 1.27 %.
+   * - D5
+     - M
+     - The current subtracted in the slope cell must come from the same
+       resistor type as the one it cancels.
+     - bias_startup and gm_temperature rows
+     - Closed as built.
+   * - D6
+     - M
+     - The spread of the hold droop moves the detector reading.
+     - detector_error and detector_error_mismatch rows
+     - Open: detector_error met (3.75 % worst), detector_error_mismatch missed (pending).
+   * - D7
+     - M
+     - The third harmonic rises at cold, where the swing is largest against
+       the headroom.
+     - thd_i and thd_q rows
+     - Closed at the corners: -35.5 dBc at slow_cold. At the crossing slow_cold_passives_low THD is -30.1 dBc (pending).
+   * - D8
+     - M
+     - The output offset current through the output resistor moves the
+       output DC level out of compliance.
+     - output_headroom and output_headroom_mismatch rows
+     - Closed: 51 kohm returned to vo, 186 mV of room at three sigma (output_offset, 30 samples at typical, drawn core extracted).

@@ -123,6 +123,19 @@ extracted core.
    an I_F-derived current steered by the AGC, so that an iref step
    rescales the balance at once.
 
+2.4 Preset off balance at the crossings
+   The AGC preset is a fixed ratio of iba (1.46 uA), while the balance of
+   I_C follows the loss pair on I_F, which rises with temperature, and the
+   copy of the output device, which moves with the supply. At typical,
+   -20 C and 1.98 V the preset sits above balance and the envelope
+   overshoots to 24.6 uA, taking 7.19 us to settle. At slow_cold, 85 C and
+   1.62 V it sits below balance, so the envelope reaches 18.9 uA at 2.6 us,
+   falls to 14.9 uA at 4.9 us and settles only at 8.35 us on the
+   integrator's creep (wakeup bench, drawn core extracted). This is not
+   mended, and wakeup_crossings stays pending. A preset taken from an
+   I_F-derived current, with the output device and its replica cascoded,
+   is the next step.
+
 3. AGC
 ------
 
@@ -234,6 +247,19 @@ extracted core.
    node held at vr through 21 kohm and decoupled by 20 pF, which gave
    0.15 deg and 2.045 MHz in the same run.
 
+4.14 Output filter capacitor slowed vr at a supply ramp
+   The 20 pF of the vo filter (4.13) hangs on vr through 21 kohm. In the
+   bias_startup bench at slow_cold, with en high while vdd ramps, vr is
+   only 0.67 V when ready rises, so the feed cascode XCF, whose gate is vr,
+   starves the iref feed leg once its bypass opens. I_F falls to zero and
+   recovers only 2 us later (bias_startup -99.8 %, slope_startup -73.5 %),
+   and powerup_wakeup reads 6.36 us at typical. The same bench passed at
+   the commit before the filter (-0.97 %). Returning all ten filter units
+   to vdd brought vr to 1.12 V at ready and I_F to -8.3 %, and five of them
+   to -9.3 %, both outside 3 %. This is not mended. Keeping the feed
+   cascode bypassed until vr is up, rather than until ready, is the next
+   step.
+
 5. Detector
 -----------
 
@@ -263,6 +289,13 @@ extracted core.
 5.6 Boost tail out of saturation at slow_cold
    It delivered 2.2 uA at full boost. The tail was widened and the level
    shifters lengthened.
+
+5.7 Reading off at hot crossings with high resistors
+   In make crossings the detector's held peak read 18.78 uA for a 20 uA
+   pair at ss, 1.62 V, 85 C (r1_error 6.10 %) and 18.93 uA at ff, 1.62 V,
+   85 C (5.37 %), both with high resistors, against 5 % at the sign-off
+   corners. The cause has not been traced yet. This is not mended and is
+   listed in signoff/pending.
 
 6. Measurements
 ---------------

@@ -2,80 +2,198 @@
 
 DROQ is a current-mode quadrature sine source for a wearable bioimpedance
 chip on SKY130. It delivers 2 MHz I and Q output currents of 20 uA peak into
-an electrode load of 2 kohm in series with 10 nF, and settles within 6 us of
-its enable edge, so the chip can duty-cycle it between measurements. It runs
-from 1.62 V to 1.98 V over -20 C to 85 C and uses only nfet_01v8, pfet_01v8,
-cap_mim_m3_1 and res_high_po.
+an electrode load of up to 2 kohm in series with 10 nF, and settles within
+6 us of its enable edge, so the chip can duty-cycle it between measurements.
+It runs from 1.62 V to 1.98 V over -20 C to 85 C and uses only nfet_01v8,
+pfet_01v8, cap_mim_m3_1 and res_high_po.
 
 The oscillator is a loop of two current differencing transconductance
 amplifiers (CDTAs), each integrating on a grounded MIM capacitor. The
-frequency is set by the main transconductance against the capacitor, and the
-oscillation condition by a separate condition current I_C, so the two can be
-moved independently. At enable the ready edge kicks the first z node, a boost
-current I_B is added to I_C so the amplitude grows at a fixed rate, and a peak
-detector steers the boost off as the amplitude approaches 2 x iref. A slow AGC
-integrator then trims I_C to hold the amplitude.
+frequency is set by the main transconductance, biased by I_F, against the
+capacitor. The oscillation condition is set by a separate condition current
+I_C against the loss current, so the two can be moved independently. I_F
+carries a temperature slope that holds the main transconductance over
+temperature. At enable the ready edge kicks the first z node, and the
+detector adds a boost current I_B to I_C so that the amplitude grows at a
+fixed rate. The detector compares the four held peaks of I and Q with
+2 x iref, steers the boost off as the amplitude reaches the target and
+latches it off. The AGC integrator then trims I_C to hold the amplitude.
 
 ## 1. Block diagram
 
-The diagram shows the signal paths. Every block also has vdd, vss and the
-power-down controls from droq_bias.
+The diagram follows spice/droq.spice. Every block also has vdd, vss and the
+power-down controls pd and ready from droq_bias.
 
                  en, boost_dis, iref
                          |
-                   +-----v-----+   I_F, vr, pd, ready, kick
-                   | droq_bias +--------------------------+
-                   +-----+-----+                          |
-                         | 2 x iref, I_B  +---------------v-------+
-                   +-----v---------+ zd_i | droq_core             |
-                   | droq_detector |<-----+ CDTA1 x ---> CDTA2    +--> iout_i
-                   |               |<-----+ CDTA1 <--- x CDTA2    +--> iout_q
-                   +-----+---------+ zd_q | C1 on z1, C2 on z2    |
-                         | err, boost     +---------------^-------+
-                   +-----v-----+   I_C                    |
-                   | droq_agc  +--------------------------+
-                   +-----------+
+                   +-----v-----+   I_F, vr, kick            +--> iout_i
+                   | droq_bias +-------------------------+  |    (51 kohm
+                   +--+-----+--+                         |  |     DC return
+                      |     | iba       +----------------v--+--+  to vo)
+         2 x iref,    |     |           | droq_core            +--> iout_q
+         I_B, bias    |     |   zd_i    | CDTA1 x ---> CDTA2   |
+                +-----v-----+-+<--------+ CDTA1 <--- x CDTA2   |
+                | droq_detector |<------+ C1 on z1, C2 on z2   |
+                +--+------+-----+ zd_q  +----------^-----------+
+                   | err  | boost I_B              | ibc = I_C + I_B
+                   |      +------------------------+
+                +--v--------+                      |
+                | droq_agc  +----------------------+
+                +-----------+  I_C (iba preset until ready)
 
 The blocks are one hand-written SPICE subcircuit each, in spice/. The top
-level, spice/droq.spice, holds instances only. doc/blocks.rst gives the ports
-and the interface currents.
+level, spice/droq.spice, holds instances only. The detector's boost and the
+AGC's I_C meet on the ibc line into the core's condition mirror.
+doc/blocks.rst gives the block ports and the interface currents.
 
-## 2. Results
+## 2. Pins
 
-The figures below come from the sign-off benches on the schematic, with
-estimated wire loads, run by `signoff sim` at each corner. No layout is drawn
-yet, so no figure is from an extracted layout. The mismatch figure comes from
-30 fixed-seed samples of the wakeup bench at typical.
+The table gives each pin of the droq subcircuit with what it needs.
 
-| Row | Limit | typical | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| Wake-up | at most 6 us | 2.45 us | 5.61 us | 4.11 us | wakeup |
-| Quadrature phase error | at most 2 deg | 0.44 deg | 0.41 deg | 0.47 deg | wakeup |
-| Phase error under mismatch, mean and 3 sigma | within 3 deg | -0.79 to -0.08 deg | | | wakeup, 30 samples |
-| Peak output current, I | 17 to 23 uA | 18.7 uA | 18.1 uA | 19.1 uA | wakeup |
-| Peak output current, Q | 17 to 23 uA | 18.6 uA | 18.0 uA | 19.0 uA | wakeup |
-| THD of I | at most -34 dBc | -41.5 dBc | -40.9 dBc | -42.4 dBc | wakeup |
-| THD of Q | at most -34 dBc | -40.2 dBc | -38.9 dBc | -42.2 dBc | wakeup |
-| Settled supply current | at most 500 uA | 454 uA | | | wakeup |
-| Power-down current | at most 1 uA | | | 0.456 uA | powerdown |
-| Frequency | 1.94 to 2.06 MHz at typical, 1.70 to 2.30 MHz | 2.026 MHz | 1.977 MHz | 2.073 MHz | wakeup |
-| Input loop phase margin | at least 45 deg | 58.6 deg | 57.8 deg | 80.6 deg | cdta_loop |
-| AGC overshoot | at most 30 % | 11 % | 48 % | 66 % | agc_step |
-| Second wake-up | at most 6 us | 4.24 us | 5.87 us | 4.11 us | rewake |
-| Detector reading at 20 uA | within 5 % | -2.0 % | -2.3 % | -1.9 % | detector |
+| Pin | Direction | Level | Needs |
+|---|---|---|---|
+| vdd | supply | 1.62 V to 1.98 V | about 454 uA settled at typical; a ramp from 0 V with en high restarts as an enable edge once a supply-good detector trips (about 1.56 V at ss and -20 C) |
+| vss | supply | 0 V | substrate and ground |
+| en | input | CMOS, vss or vdd | high runs, low powers down; ready rises 0.39 us to 0.72 us after the rising edge (bias_block in make crossings) |
+| boost_dis | input | CMOS, vss or vdd | low for normal use; high removes the boost for the unboosted comparison |
+| iref | input | 0.63 V to 0.70 V at 10 uA (powerdown bench at the three corners, schematic) | 10 uA sunk into an NMOS diode that is never gated, so the pin never floats up into a junction; the source must drive it before vdd is up and hold it in power-down |
+| iout_i | output | DC at vo, near vr (1.12 V to 1.30 V over the crossings) | in-phase current, 20 uA peak |
+| iout_q | output | DC at vo, near vr (1.12 V to 1.30 V over the crossings) | quadrature current, 20 uA peak, lagging iout_i by 90 deg |
 
-The AGC overshoot row is not met and stands in signoff/pending with the
-parts that are not built yet (the Verilog-A model, the core layout and the
-frequency DAC). The frequency spread is a stretch row and is met at all
-three corners.
+Each output returns its DC through 51 kohm to vo, a filtered copy of vr
+(21 kohm and 20 pF). The output copies stay in saturation from 0.45 V to
+1.58 V at typical (output_offset bench). With the output DC level, its swing
+and the mismatch of the output copies, the room left to that compliance is
+at least 200 mV at the three corners and 186 mV at three sigma under the
+30-sample run at typical (rows output_headroom and output_headroom_mismatch).
 
-## 3. Getting started
+After the first power-up the electrode capacitors charge from 0 V through the
+output resistors. The first-power-up run at typical gives 0.6 V at 15.4 ms,
+0.9 V at 30.9 ms and 1.1 V at 55.4 ms. An enable with the electrodes at 0.9 V
+settles in 5.20 us, and at 0.6 V in 8.98 us. From 0 V the outputs sit against
+vss and no oscillation forms. The first enable must therefore wait about
+31 ms after the first power-up (pending first_power_up).
 
-The machine needs ngspice 45, the `signoff` command, GNU make and Python 3.11
-with pip. `signoff` is the project's sign-off tool: only a run whose last
-line is SIGNOFF PASS is signed off. The SKY130 kit is read from $PDK_ROOT.
+## 3. Using DROQ in a netlist
 
-Run the wakeup bench at typical and print its figures:
+DROQ is instantiated as one subcircuit. Include the kit's models and the five
+block files, then the top level:
+
+    .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+    .include spice/droq_bias.spice
+    .include spice/droq_cdta.spice
+    .include spice/droq_core.spice
+    .include spice/droq_detector.spice
+    .include spice/droq_agc.spice
+    .include spice/droq.spice
+
+    Xdroq vdd vss en boost_dis iref iout_i iout_q droq
+
+Drive iref from a 10 uA sink with its own high source impedance (the benches
+use 10 Mohm in parallel), and en and boost_dis from CMOS logic. Each output
+expects a load returned to a potential near vr, such as an electrode
+capacitor, and must stay inside the compliance of section 2. For the drawn
+core, use the netlist that Magic extracts from build/layout/droq_core.gds in
+place of spice/droq_core.spice.
+
+## 4. Results
+
+The figures below come from one `signoff run signoff/droq.toml` on the
+commit that merged the filtered vr replica feed, with the drawn core
+extracted from build/layout/droq_core.gds and the bias, detector and AGC
+schematic with estimated wire loads. Each figure is the worst over the
+corners or samples that the row runs, with the range over them. The
+mismatch rows use 30 fixed-seed samples at typical, and the crossing rows
+run each corner at -20 C and 85 C and at 1.62 V and 1.98 V.
+
+| Row | Limit | Worst figure | Range | State |
+|---|---|---|---|---|
+| wakeup | at most 6 us | 5.40 us at slow_cold | 2.31 to 5.40 us | met |
+| phase_error | at most 2 deg | 0.20 deg at fast_hot | 0.15 to 0.20 deg | met |
+| phase_error_mismatch | within 3 deg | -0.62 deg | -0.62 to 0.21 deg | met |
+| amplitude_i | 17 to 23 uA | 19.40 uA at fast_hot | 19.40 to 19.47 uA | met |
+| amplitude_q | 17 to 23 uA | 19.50 uA at typical | 19.50 to 19.54 uA | met |
+| thd_i | at most -34 dBc | -36.1 dBc at slow_cold | -43.7 to -36.1 dBc | met |
+| thd_q | at most -34 dBc | -35.5 dBc at slow_cold | -44.2 to -35.5 dBc | met |
+| supply_current | at most 500 uA at typical | 454 uA | | met |
+| powerdown_current | at most 1 uA at fast_hot | 0.456 uA | | met |
+| frequency_typical | 1.94 to 2.06 MHz at typical | 1.997 MHz | | met |
+| frequency | 1.70 to 2.30 MHz | 2.288 MHz at fast_hot | 1.714 to 2.288 MHz | met |
+| frequency_spread (stretch) | 1.88 to 2.12 MHz | 2.288 MHz at fast_hot | 1.714 to 2.288 MHz | missed, gates nothing |
+| input_loop_margin | at least 45 deg | 54.1 deg at slow_cold | 54.1 to 80.5 deg | met |
+| agc_overshoot | at most 30 % | 21.3 % at slow_cold | 3.3 to 21.3 % | met |
+| agc_loop_margin | at least 45 deg | 49.0 deg at slow_cold | 49.0 to 50.2 deg | met |
+| agc_offset | at most 10 mV sigma | 4.04 mV | | met |
+| rewake | at most 6 us | 5.07 us at slow_cold | 1.31 to 5.07 us | met |
+| reenable_wakeup | at most 6 us | 1.45 us at fast_hot | 0.99 to 1.45 us | met |
+| short_enable_wakeup | at most 6 us | 5.30 us at slow_cold | 2.25 to 5.30 us | met |
+| powerup_wakeup | at most 6 us | 6.36 us at typical | 3.22 to 6.36 us | missed |
+| detector_error | within 5 % | 3.75 % at fast_hot | 2.87 to 3.75 % | met |
+| detector_error_mismatch | within 5 % | 7.20 % | -3.15 to 7.20 % | missed (pending) |
+| amplitude_i_mismatch | 17 to 23 uA | 18.18 uA | 18.18 to 21.05 uA | met |
+| amplitude_q_mismatch | 17 to 23 uA | 18.23 uA | 18.23 to 21.23 uA | met |
+| wakeup_mismatch | at most 6 us | 4.69 us | | met |
+| output_headroom | at least 0 mV | 200 mV at slow_cold | 200 to 451 mV | met |
+| output_headroom_mismatch | at least 0 mV | 186 mV | | met |
+| frequency_crossings | 1.70 to 2.30 MHz | 2.288 MHz | 1.714 to 2.288 MHz | met |
+| wakeup_crossings | at most 6 us | 8.35 us at slow_cold, 85 C, 1.62 V | 1.80 to 8.35 us | missed (pending) |
+| amplitude_i_crossings | 17 to 23 uA | 19.14 uA | 19.14 to 20.15 uA | met |
+| amplitude_q_crossings | 17 to 23 uA | 19.27 uA | 19.27 to 20.22 uA | met |
+| gm_temperature | at most 2 % | 1.27 % at typical | | met |
+| slope_loop_margin | at least 45 deg | 83.4 deg at fast_hot | 83.4 to 84.8 deg | met |
+| bias_startup | within 3 % | -99.8 % at slow_cold | -99.8 to -0.2 % | missed |
+| slope_startup | within 3 % | -73.5 % at slow_cold | -73.5 to -0.03 % | missed |
+| if_mismatch | at most 2 % sigma/mean | 1.64 % | | met |
+
+The drawn core signs off on its own in signoff/droq_core.toml with zero DRC
+errors, an LVS match and core_phase_error met at the three corners, with an
+area of 88,697 um2.
+
+Three rows that were met before are missed in this state. bias_startup,
+slope_startup and powerup_wakeup fail because the 20 pF filter capacitor of
+the output return node vo loads vr during a supply ramp, so vr is still near
+0.67 V when ready rises at slow_cold and the feed cascode on vr starves I_F
+(doc/failures.rst, 4.14). They are not on the pending list, because a row
+that was met must fail CI when it is missed, and CI fails on them until the
+start-up is mended.
+
+## 5. Open items
+
+The items below stand in signoff/pending. Each is printed by CI and keeps the
+sign-off from a release.
+
+- The Verilog-A model and its model bench (row model_frequency), with the
+  second planted circuit fault that must move a figure of the model
+  (circuit_fault_model), are not built yet.
+- The bias-current DAC for programmable frequency (frequency_dac) and its
+  code register are not built yet, so the rows dac_logic_bench, dac_reset,
+  dac_route, dac_slack_slow and dac_slack_fast have no bench.
+- agc_step_phase. The agc_overshoot row is met at the bench's own step time,
+  but at slow_cold the same iref steps moved later by 0.15 us to 0.45 us
+  read 22 % to 35 % against 30 %.
+- first_power_up. An enable within about 31 ms of the first power-up does
+  not settle in 6 us while the electrodes charge (section 2). No row holds
+  it yet.
+- detector_error_mismatch. The detector reading spans -3.15 % to 7.20 % at
+  three sigma over the 30-sample run, against 5 %. The hold paths read 3.2 %
+  to 4.2 % sigma each, against the 2 % that each needs.
+- wakeup_crossings. The wake-up is 7.19 us at typical, -20 C, 1.98 V and
+  8.35 us at slow_cold, 85 C, 1.62 V, because the AGC preset is a fixed
+  ratio of iba while the balance of I_C moves with temperature and supply.
+- crossings_slow_cold_passives_low. In make crossings at ss, 1.62 V, -20 C
+  with low resistors and MIM, the frequency is 1.679 MHz and THD is
+  -30.1 dBc (doc/crossings.rst).
+- crossings_detector. In make crossings the detector reading is 6.10 % and
+  5.37 % off at 85 C, 1.62 V with high resistors (doc/crossings.rst).
+
+## 6. Getting started
+
+The machine needs ngspice, Magic, the `signoff` command, GNU make and
+Python 3 with pip. `signoff` is the project's sign-off tool: only a run whose
+last line is SIGNOFF PASS is signed off. The SKY130 kit is read from
+$PDK_ROOT.
+
+Build the core layout and run the wakeup bench at typical:
 
     make sim
 
@@ -85,17 +203,34 @@ configuration in signoff/):
     make test
 
 Both commands install the Python packages in requirements.txt first.
-`make unboosted` runs the 40 us wake-up with boost_dis high at the three
-corners, outside CI.
+One `signoff run signoff/droq.toml` took about 45 minutes of wall time on
+8 cores shared with other runs, most of it in the 30-sample runs and the
+crossing rows of the wakeup bench, so `make test` takes close to an hour.
 
-## 4. Repository
+## 7. Design runs outside CI
+
+The make targets below run longer records whose results are kept in doc/.
+
+| Target | Run | Record |
+|---|---|---|
+| make crossings | each block's shortest bench at slow and cold, fast and hot at 1.62 V, and passives against transistors | doc/crossings.rst |
+| make first-power-up | electrode charge after the first power-up, and wake-up against the electrode voltage | section 2 of this file |
+| make unboosted | the 40 us wake-up with boost_dis high at the three corners | |
+| make margins | operating-point margins of the core at slow_cold | |
+| make plot-layout | the layout picture doc/droq_core_layout.png | |
+
+## 8. Repository
+
+The table lists the folders.
 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level |
-| benches/ | ngspice decks, one a sign-off bench, and the block benches |
+| layout/ | the Magic Tcl script that draws droq_core |
+| benches/ | ngspice decks, the sign-off benches and the block benches |
 | droq/ | the measurements (frequency, phase, amplitude, THD, wake-up, overshoot) run as bench post scripts |
-| tests/ | measurement tests on synthetic waveforms, and the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | measurement tests on synthetic waveforms, their cases, and the planted faults |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | runs/ | design runs outside CI |
-| doc/ | block interfaces, the plan review and the design notes |
+| scripts/ | the layout picture |
+| doc/ | block interfaces, the plan review, the design failures and the crossing runs |
