@@ -250,15 +250,16 @@ extracted core.
 4.14 Output filter capacitor slowed vr at a supply ramp
    The 20 pF of the vo filter (4.13) hangs on vr through 21 kohm. In the
    bias_startup bench at slow_cold, with en high while vdd ramps, vr is
-   only 0.67 V when ready rises, so the feed cascode XCF, whose gate is vr,
-   starves the iref feed leg once its bypass opens. I_F falls to zero and
-   recovers only 2 us later (bias_startup -99.8 %, slope_startup -73.5 %),
-   and powerup_wakeup reads 6.36 us at typical. The same bench passed at
-   the commit before the filter (-0.97 %). Returning all ten filter units
-   to vdd brought vr to 1.12 V at ready and I_F to -8.3 %, and five of them
-   to -9.3 %, both outside 3 %. This is not mended. Keeping the feed
-   cascode bypassed until vr is up, rather than until ready, is the next
-   step.
+   only 0.67 V when ready rises. I_F then falls to zero and the slope
+   cell's tref falls from 0.22 V to 0.16 V, and both recover only about
+   2 us later (bias_startup -99.8 %, slope_startup -73.5 %), while
+   powerup_wakeup reads 6.36 us at typical. The same bench passed at the
+   commit before the filter (-0.97 %). Three trials on copies of the bench
+   netlist did not mend it. Returning all ten filter units to vdd brought
+   vr to 1.12 V at ready and I_F to -8.3 %, five of them gave -9.3 %, and a
+   bypass of the feed cascode XCF while vr is low gave -99.6 %, so the
+   cascode is not the path that collapses I_F. The path from a low vr to
+   I_F after ready is not traced yet.
 
 5. Detector
 -----------

@@ -151,8 +151,8 @@ area of 88,697 um2.
 
 Three rows that were met before are missed in this state. bias_startup,
 slope_startup and powerup_wakeup fail because the 20 pF filter capacitor of
-the output return node vo loads vr during a supply ramp, so vr is still near
-0.67 V when ready rises at slow_cold and the feed cascode on vr starves I_F
+the output return node vo loads vr during a supply ramp. vr is still near
+0.67 V when ready rises at slow_cold, and I_F collapses for about 2 us
 (doc/failures.rst, 4.14). They are not on the pending list, because a row
 that was met must fail CI when it is missed, and CI fails on them until the
 start-up is mended.
