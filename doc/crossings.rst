@@ -8,7 +8,7 @@ The sign-off corners pair slow transistors with cold and high passives, and
 fast transistors with hot and low passives. `make crossings` runs each
 block's shortest bench once at five further corners that the operating range
 also allows, outside CI. The figures below come from one run of
-runs/crossings.toml on the commit that merged the filtered vr replica feed,
+runs/crossings.toml on commit 9c2307c,
 with the drawn core extracted and the bias, detector and AGC schematic with
 estimated wire loads. No typical corner is part of this run.
 

@@ -259,7 +259,7 @@ budget.
    * - C8
      - M
      - The settled amplitude was 5 to 10 % low at the corners.
-     - Detector reference and hold copies recentred.
+     - The comparison trim became two stacks of three ibd units.
      - amplitude_i and amplitude_q rows
      - Closed: 19.40 to 19.54 uA at the corners.
    * - C9

@@ -125,8 +125,8 @@ extracted core.
 
 2.4 Preset off balance at the crossings
    The AGC preset is a fixed ratio of iba (1.46 uA), while the balance of
-   I_C follows the loss pair on I_F, which rises with temperature, and the
-   copy of the output device, which moves with the supply. At typical,
+   I_C follows the loss pair on I_F, which rises with temperature. The
+   supply also moves the balance, through a path not traced yet. At typical,
    -20 C and 1.98 V the preset sits above balance and the envelope
    overshoots to 24.6 uA, taking 7.19 us to settle. At slow_cold, 85 C and
    1.62 V it sits below balance, so the envelope reaches 18.9 uA at 2.6 us,

@@ -26,24 +26,26 @@ power-down controls pd and ready from droq_bias.
 
                  en, boost_dis, iref
                          |
-                   +-----v-----+   I_F, vr, kick            +--> iout_i
-                   | droq_bias +-------------------------+  |    (51 kohm
-                   +--+-----+--+                         |  |     DC return
-                      |     | iba       +----------------v--+--+  to vo)
-         2 x iref,    |     |           | droq_core            +--> iout_q
-         I_B, bias    |     |   zd_i    | CDTA1 x ---> CDTA2   |
-                +-----v-----+-+<--------+ CDTA1 <--- x CDTA2   |
-                | droq_detector |<------+ C1 on z1, C2 on z2   |
-                +--+------+-----+ zd_q  +----------^-----------+
-                   | err  | boost I_B              | ibc = I_C + I_B
-                   |      +------------------------+
-                +--v--------+                      |
-                | droq_agc  +----------------------+
-                +-----------+  I_C (iba preset until ready)
+                   +-----v-----+  I_F, vr, pd, ready, kick
+                   | droq_bias +---------------------------+
+                   +--+-----+--+                           |
+     iref2, ibb, ibd  |     | iba               +----------v----------+
+                      |     +-------+           | droq_core           +--> iout_i
+              +-------v-------+     |    zd_i   | CDTA1 x ---> CDTA2  +--> iout_q
+              | droq_detector |<----|-----------+ CDTA1 <--- x CDTA2  |
+              |               |<----|-----------+ C1 on z1, C2 on z2  |
+              +--+---------+--+     |    zd_q   +----------^----------+
+                 | err     | I_B    |                      |
+              +--v-------+ |        |                      |
+              | droq_agc |<|--------+                      |
+              +----+-----+ |                               |
+                   | I_C   |                               |
+                   +-------+------------ ibc --------------+
 
 The blocks are one hand-written SPICE subcircuit each, in spice/. The top
 level, spice/droq.spice, holds instances only. The detector's boost and the
-AGC's I_C meet on the ibc line into the core's condition mirror.
+AGC's I_C meet on the ibc line into the core's condition mirror. The
+output DC resistors in droq_bias return iout_i and iout_q to vo.
 doc/blocks.rst gives the block ports and the interface currents.
 
 ## 2. Pins
@@ -89,7 +91,7 @@ block files, then the top level:
 
     Xdroq vdd vss en boost_dis iref iout_i iout_q droq
 
-Drive iref from a 10 uA sink with its own high source impedance (the benches
+Feed iref from a 10 uA current source with a high source impedance (the benches
 use 10 Mohm in parallel), and en and boost_dis from CMOS logic. Each output
 expects a load returned to a potential near vr, such as an electrode
 capacitor, and must stay inside the compliance of section 2. For the drawn
@@ -98,8 +100,8 @@ place of spice/droq_core.spice.
 
 ## 4. Results
 
-The figures below come from one `signoff run signoff/droq.toml` on the
-commit that merged the filtered vr replica feed, with the drawn core
+The figures below come from one `signoff run signoff/droq.toml` on commit
+9c2307c, and the CI run on 5408e42 printed the same figures, with the drawn core
 extracted from build/layout/droq_core.gds and the bias, detector and AGC
 schematic with estimated wire loads. Each figure is the worst over the
 corners or samples that the row runs, with the range over them. The
@@ -203,21 +205,21 @@ configuration in signoff/):
     make test
 
 Both commands install the Python packages in requirements.txt first.
-One `signoff run signoff/droq.toml` took about 45 minutes of wall time on
-8 cores shared with other runs, most of it in the 30-sample runs and the
-crossing rows of the wakeup bench, so `make test` takes close to an hour.
+A whole CI run (.ci/run, which calls `make test`) took 43 min 41 s of wall
+time and about 11,500 s of CPU on 8 cores shared with other runs, most of it
+in the 30-sample runs and the crossing rows of the wakeup bench.
 
 ## 7. Design runs outside CI
 
-The make targets below run longer records whose results are kept in doc/.
+The make targets below run longer records outside CI.
 
 | Target | Run | Record |
 |---|---|---|
 | make crossings | each block's shortest bench at slow and cold, fast and hot at 1.62 V, and passives against transistors | doc/crossings.rst |
 | make first-power-up | electrode charge after the first power-up, and wake-up against the electrode voltage | section 2 of this file |
-| make unboosted | the 40 us wake-up with boost_dis high at the three corners | |
-| make margins | operating-point margins of the core at slow_cold | |
-| make plot-layout | the layout picture doc/droq_core_layout.png | |
+| make unboosted | the 40 us wake-up with boost_dis high at the three corners | not run in this state |
+| make margins | operating-point margins of the core at slow_cold | doc/design_review.rst, finding C6 |
+| make plot-layout | the layout picture | doc/droq_core_layout.png |
 
 ## 8. Repository
 
