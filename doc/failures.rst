@@ -205,7 +205,7 @@ extracted core.
    spread the frequency crossings and put fast process, 85 C and 1.98 V at
    2.33 MHz. A cascode on vr (XCF) removes it. On vr alone it starved the
    feed after a supply ramp, because vr starts near 0 V, so XCB bypasses it
-   until ready.
+   until ready. Its gate later moved off vr (4.14).
 
 4.9 End resistance of short resistor units
    Each res_high_po unit carries about 0.38 kohm of end resistance, so a
@@ -247,19 +247,33 @@ extracted core.
    node held at vr through 21 kohm and decoupled by 20 pF, which gave
    0.15 deg and 2.045 MHz in the same run.
 
-4.14 Output filter capacitor slowed vr at a supply ramp
-   The 20 pF of the vo filter (4.13) hangs on vr through 21 kohm. In the
-   bias_startup bench at slow_cold, with en high while vdd ramps, vr is
-   only 0.67 V when ready rises. I_F then falls to zero and the slope
-   cell's tref falls from 0.22 V to 0.16 V, and both recover only about
-   2 us later (bias_startup -99.8 %, slope_startup -73.5 %), while
-   powerup_wakeup reads 6.36 us at typical. The same bench passed at the
-   commit before the filter (-0.97 %). Three trials on copies of the bench
-   netlist did not mend it. Returning all ten filter units to vdd brought
-   vr to 1.12 V at ready and I_F to -8.3 %, five of them gave -9.3 %, and a
-   bypass of the feed cascode XCF while vr is low gave -99.6 %, so the
-   cascode is not the path that collapses I_F. The path from a low vr to
-   I_F after ready is not traced yet.
+4.14 Feed cascode starved after a supply ramp
+   With the 20 pF of the vo filter (4.13) on vr through 21 kohm, vr was only
+   0.67 V when ready rose in the bias_startup bench at slow_cold, against
+   1.2 V settled. The feed cascode XCF had its gate on vr, so once its
+   bypass opened at ready the feed drains fell to 9 mV, the feed current
+   fell to a fraction of a unit and I_F collapsed (bias_startup -99.8 %,
+   slope_startup -73.5 %). A trace of the gate line, the feed drain and vr
+   on copies of the bench showed this path. An earlier trial that bypassed
+   XCF through an inverter on vr had missed it, because the inverter tripped
+   below 0.67 V. XCF's gate now comes from a diode of its own, XCD at 0.6 uA
+   from an eighth of a mirror unit, which sits at 1.08 V to 1.14 V over the
+   corners without vr. I_F moves by 0.6 % or less against the gate on vr.
+
+4.15 Slope cell parked below its level at slow_cold
+   With the cascode mended, bias_startup at slow_cold still read -6.2 %. The
+   PMOS that parks the slope cell's gate line at vr cannot pass vr there,
+   so tgate started near 0 V and took 0.6 us to reach 1.39 V, and I_P
+   lagged I_C across the check. tgate is now parked at vdd. At enable the
+   follower takes most of ibf until XTC pulls tgate to its level, about
+   0.2 us in the slow_cold ramp trace.
+   Halving the loop capacitor instead gave -0.20 % but cut the slope loop
+   margin to 78.5 deg and read 2.36 us at typical against 2.30 us for the
+   park at vdd (wakeup bench, typical, extracted core). With both changes
+   bias_startup reads 0.15 %, 0.80 % and -0.93 % at slow_cold, typical and
+   fast_hot, and slope_startup within 0.02 % (schematic). Note 4.6 found a
+   park at vdd slow before XTK was added; with XTK the typical wake-up is
+   2.30 us.
 
 5. Detector
 -----------

@@ -111,12 +111,11 @@ XR2  iref  iref  vss vss sky130_fd_pr__nfet_01v8 W=16   L=8    ad=4.64 as=4.64 p
 * Legs are gated by drain switches, so iref keeps its gate charge through
 * power-down and the mirror starts without a dip on the reference.
 
-* PMOS feed leg, 10 uA. XCF on vr holds the feed drains near the iref
-* diode's Vds, so the mirror no longer gains 2 % between 1.62 V and 1.98 V.
-* XCB bypasses it until ready. After a supply ramp vr starts far below its
-* level, and the cascode alone starved the feed that has to pull vr up.
+* PMOS feed leg, 10 uA. The cascode XCF holds the feed drains still, so the
+* mirror no longer gains 2 % between 1.62 V and 1.98 V. XCB bypasses it
+* until ready, while its gate line starts.
 XSF  pgate run   fcas   vss sky130_fd_pr__nfet_01v8 W=2  L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCF  fcas  vr    fdrain vss sky130_fd_pr__nfet_01v8 W=4  L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCF  fcas  cgate fdrain vss sky130_fd_pr__nfet_01v8 W=4  L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCB  fcas  settle fdrain vss sky130_fd_pr__nfet_01v8 W=2  L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XF1  fdrain iref vss vss sky130_fd_pr__nfet_01v8 W=16   L=8    ad=4.64 as=4.64 pd=32.58 ps=32.58
 XF2  fdrain iref vss vss sky130_fd_pr__nfet_01v8 W=16   L=8    ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -133,6 +132,11 @@ XB1  bdrain iref vss vss sky130_fd_pr__nfet_01v8 W=16  L=8    ad=4.64 as=4.64 pd
 XP1  pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ L 4, not 2, halves this mirror's share of the I_F mismatch
 XP2  pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 XSP1 pgate run   vdd vdd sky130_fd_pr__pfet_01v8 W=1    L=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Feed cascode gate, from pgate and not from vr. On vr it starved the feed
+* after a supply ramp, when ready rose with vr still at 0.67 V at slow_cold.
+XCQ  cgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=4    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.6 uA, an eighth of a unit
+XCD  cgate cgate vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=15   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 1.08 to 1.14 V, keeps I_F within 0.6 % of the vr gate
 
 * I_F, 15 uA less the XTK copy of XTC (5 uA), so 10 uA near 27 C
 XO1  ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -155,7 +159,11 @@ XTQ   tgate pgate vdd  vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 p
 XTC   tgate tref  vss  vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58  $ weak inversion, about -0.7 mV/K
 XTF   ibf   tgate tref vss sky130_fd_pr__nfet_01v8 W=40 L=0.5  ad=11.6 as=11.6 pd=80.58 ps=80.58  $ sinks I_C from ibf, low Vgs for headroom at 1.62 V
 XTCC  tgate vss   sky130_fd_pr__cap_mim_m3_1 W=34 L=34                                                $ 2.3 pF, loop dominant pole
-XTPR  tgate run   vr   vdd sky130_fd_pr__pfet_01v8 W=1  L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks tgate at the held vr, near its operating level
+* Park tgate at vdd. The follower then overshoots tref for about 0.1 us at
+* enable and XTC pulls tgate down to its level. Parked through a PMOS at vr,
+* tgate stayed near 0 V at slow_cold, where vr is too low to pass, and the
+* slope cell took 0.6 us to start.
+XTPR  tgate run   vdd  vdd sky130_fd_pr__pfet_01v8 W=1  L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks tgate at vdd
 
 * XTK copies XTC's 5 uA out of ibf. It stays off until tref is up, so I_C,
 * which leads I_P while tref rises, never starves ibf at enable.
