@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim test pytest signoff unboosted crossings first-power-up margins layout plot-layout clean
+.PHONY: all deps sim test pytest signoff unboosted crossings first-power-up margins preset layout plot-layout clean
 
 all: test
 
@@ -35,6 +35,10 @@ first-power-up: deps layout
 
 margins:
 	signoff sim runs/core_margins.toml core_margins --corner slow_cold --samples 0 --schematic
+
+preset: deps
+	signoff sim runs/agc_preset.toml agc_preset --samples 0 --at temp=-20,85 --at vdd=1.62,1.98 -j 2 --out build/agc_preset/crossings
+	signoff sim runs/agc_preset.toml agc_preset --corner typical --samples 30 -j 2 --out build/agc_preset/mismatch
 
 # ----------------------------------------------------------------------------
 # Layout

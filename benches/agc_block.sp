@@ -11,7 +11,12 @@ droq_agc block bench
 * ----------------------------------------------------------------------------
 
 Vdd   vdd   0  {vdd}
-Vvr   vr    0  {vref}
+* vr through the replica's output resistance and the core's decoupling.
+* Driven straight from a source onto the input gate, the run stopped at
+* the +300 mV err edge at ss, 1.62 V, -20 C with low passives.
+Vvr   vrs   0  {vref}
+Rvr   vrs   vr   14k
+Cvr   vr    0    20p
 
 * err steps: +50 mV, -50 mV, +5 mV, -5 mV, then +300 mV with two returns to vr
 Verr  errs  0  PWL(0 {vref}
@@ -27,14 +32,18 @@ Verr  errs  0  PWL(0 {vref}
 +                 24.000u {vref+0.300} 24.005u {vref})
 Rerr  errs  err  10k
 
-* pd falls at 2 us, ready rises 0.4 us later, both fall back at 24 us
+* pd falls at 2 us, ready rises 0.2 us later and joined, which ends the
+* preset, 0.4 us later, all fall back at 24 us
 Vpd   pds   0  PWL(0 {vdd} 2.000u {vdd} 2.005u 0 24.100u 0 24.105u {vdd})
 Rpd   pds   pd  1k
-Vrdy  rdys  0  PWL(0 0 2.400u 0 2.405u {vdd} 24.000u {vdd} 24.005u 0)
+Vrdy  rdys  0  PWL(0 0 2.200u 0 2.205u {vdd} 24.000u {vdd} 24.005u 0)
 Rrdy  rdys  ready  1k
+Vjn   jns   0  PWL(0 0 2.400u 0 2.405u {vdd} 24.000u {vdd} 24.005u 0)
+Rjn   jns   joined  1k
 
-* iba from the bench, off in power-down
+* iba and ibs from the bench, off in power-down
 Iba   0     iba  PWL(0 0 2.000u 0 2.050u 5u 24.100u 5u 24.150u 0)
+Ibs   0     ibs  PWL(0 0 2.000u 0 2.050u 3.4u 24.100u 3.4u 24.150u 0)
 
 * I_C into a core-like NMOS diode
 Vic   ibc   ibcd  0
@@ -44,7 +53,7 @@ XMD   ibcd  ibcd  0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps
 * Block
 * ----------------------------------------------------------------------------
 
-Xagc  vdd 0 err ibc iba vr ready pd droq_agc
+Xagc  vdd 0 err ibc iba ibs vr ready joined pd droq_agc
 
 .control
 set num_threads=1

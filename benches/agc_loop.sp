@@ -21,10 +21,10 @@ Rboost     boost_src boost_dis 1k
 * Blocks, wired as in droq.spice with err opened
 * ----------------------------------------------------------------------------
 
-xbias  vdd 0 en boost_dis iref ibf ibb iref2 ibd iba vr pd ready kick iout_i iout_q  droq_bias
-xcore  vdd 0 iout_i iout_q zd_i zd_q vr ibf ibc pd ready kick                        droq_core
-xdet   vdd 0 zd_i zd_q iref2 ibb ibd errd ibc vr pd                                  droq_detector
-xagc   vdd 0 erra ibc iba vr ready pd                                                droq_agc
+xbias  vdd 0 en boost_dis iref ibf ibb iref2 ibd iba ibs vr pd ready kick iout_i iout_q  droq_bias
+xcore  vdd 0 iout_i iout_q zd_i zd_q vr ibf ibc pd ready kick                            droq_core
+xdet   vdd 0 zd_i zd_q iref2 ibb ibd errd ibc vr pd joined                               droq_detector
+xagc   vdd 0 erra ibc iba ibs vr ready joined pd                                         droq_agc
 
 * The AGC input is a gate and the detector drives err through 15 kohm, so a
 * series source at err injects without loading the loop. Five tones of 1 mV

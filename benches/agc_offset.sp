@@ -19,9 +19,11 @@ Rerr  errs  err  10k
 Vpd   pd    0  0
 Vrdy  ready 0  {vdd}
 
-* iba from the bench with its own 10 Mohm
+* iba and ibs from the bench with their own 10 Mohm
 Iba   0     iba  5u
 Rba   iba   0    10Meg
+Ibs   0     ibs  3.4u
+Rbs   ibs   0    10Meg
 
 * I_C into a core-like NMOS diode
 Vic   ibc   ibcd  0
@@ -31,7 +33,7 @@ XMD   ibcd  ibcd  0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps
 * Block
 * ----------------------------------------------------------------------------
 
-Xagc  vdd 0 err ibc iba vr ready pd droq_agc
+Xagc  vdd 0 err ibc iba ibs vr ready ready pd droq_agc
 
 .control
 set num_threads=1

@@ -28,7 +28,7 @@ Rbd    bdsrc   boost_dis 1k
 * Block
 * ----------------------------------------------------------------------------
 
-Xbias vdd 0 en boost_dis iref ibf ibb iref2 ibd iba vr pd ready kick iout_i iout_q droq_bias
+Xbias vdd 0 en boost_dis iref ibf ibb iref2 ibd iba ibs vr pd ready kick iout_i iout_q droq_bias
 
 * ----------------------------------------------------------------------------
 * Loads
@@ -43,6 +43,8 @@ Vmd    ibd    ibdl   0
 XLD    ibdl   ibdl   0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vma    iba    ibal   0
 XLA    ibal   ibal   0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vms    ibs    ibsl   0
+XLS    ibsl   ibsl   0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * detector PMOS diode for the boost sink, on its own supply
 Vmb    ibbl   ibb    0
@@ -75,7 +77,7 @@ Crdy   ready  0      0.2p
 
 .control
 set num_threads=1
-save v(en) v(ready) v(kick) v(pd) v(vr) v(iref) i(Vdd) i(Vmf) i(Vmb) i(Vm2) i(Vmd) i(Vma)
+save v(en) v(ready) v(kick) v(pd) v(vr) v(iref) i(Vdd) i(Vmf) i(Vmb) i(Vm2) i(Vmd) i(Vma) i(Vms)
 tran 2n 120u uic
 
 * edges are taken at 0.9 V, inside the full swing at every corner
@@ -91,6 +93,7 @@ meas tran ibbd_a  avg i(Vmb) from=9u to=10u
 meas tran iref2_a avg i(Vm2) from=6u to=7u
 meas tran ibd_a   avg i(Vmd) from=6u to=7u
 meas tran iba_a   avg i(Vma) from=6u to=7u
+meas tran ibs_a   avg i(Vms) from=6u to=7u
 meas tran vr_a    avg v(vr)  from=6u to=7u
 meas tran idd_a   avg i(Vdd) from=6u to=7u
 meas tran idd_p   avg i(Vdd) from=110u to=120u
@@ -106,12 +109,13 @@ let ibb_dis_ua = 1e6*ibbd_a
 let iref2_ua = 1e6*iref2_a
 let ibd_ua   = 1e6*ibd_a
 let iba_ua   = 1e6*iba_a
+let ibs_ua   = 1e6*ibs_a
 let vr_v     = vr_a
 let ready_delay_us = 1e6*(t_rdy - t_en)
 let ready_fall_ns  = 1e9*(t_rdyf - t_enf)
 let kick_skew_ns   = 1e9*(t_kick - t_rdy)
 let idd_run_ua = -1e6*idd_a
-let idd_own_ua = idd_run_ua - ibf_ua - iref2_ua - ibd_ua - iba_ua
+let idd_own_ua = idd_run_ua - ibf_ua - iref2_ua - ibd_ua - iba_ua - ibs_ua
 let idd_pd_ua  = -1e6*idd_p
 let iref_pin_v = vref_p
 let vr_pd_v    = vr_p
@@ -123,6 +127,7 @@ echo "ibb_dis_ua = $&ibb_dis_ua"
 echo "iref2_ua = $&iref2_ua"
 echo "ibd_ua = $&ibd_ua"
 echo "iba_ua = $&iba_ua"
+echo "ibs_ua = $&ibs_ua"
 echo "vr_v = $&vr_v"
 echo "vr_pd_v = $&vr_pd_v"
 echo "vr_ready_error_mv = $&vr_ready_error_mv"

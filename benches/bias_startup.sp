@@ -23,7 +23,7 @@ Ren    vdd     en   1k
 Vbd    bdsrc   0    0
 Rbd    bdsrc   boost_dis 1k
 
-Xbias vdd 0 en boost_dis iref ibf ibb iref2 ibd iba vr pd ready kick iout_i iout_q droq_bias
+Xbias vdd 0 en boost_dis iref ibf ibb iref2 ibd iba ibs vr pd ready kick iout_i iout_q droq_bias
 
 * ----------------------------------------------------------------------------
 * Loads
@@ -36,6 +36,7 @@ XLF2   ibfl   ibfl   0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58
 XL2    iref2  iref2  0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLD    ibd    ibd    0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLA    iba    iba    0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLS    ibs    ibs    0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLB    ibb    ibb    vddload vddload sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * core gate load on ibf, vr decoupling of the core, output DC paths

@@ -65,7 +65,7 @@ XLNQ2  zd_q ndq 0 0 sky130_fd_pr__nfet_01v8 W=32 L=4 ad=9.28 as=9.28 pd=64.58 ps
 * Block and its AGC load
 * ----------------------------------------------------------------------------
 
-XDET   vdd 0 zd_i zd_q iref2 ibb ibd err ibc vr pd droq_detector
+XDET   vdd 0 zd_i zd_q iref2 ibb ibd err ibc vr pd joined droq_detector
 XAGCIN agcd err agcs 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Iagc   agcs 0 2u
 Vagcd  agcd 0 {vdd}

@@ -6,8 +6,8 @@ DROQ blocks and interfaces
 
 Each block is one hand-written subcircuit in spice/. The top level,
 spice/droq.spice, connects the leaf blocks and holds no devices. The ports
-below differ from the first plan in four places, each given with its reason
-in section 3.
+below differ from the first plan in the places given with their reasons in
+section 3.
 
 .. list-table::
    :header-rows: 1
@@ -30,18 +30,19 @@ in section 3.
    * - droq_detector
      - class-AB input followers on zd_i and zd_q held at vr, four peak holds
        reset in power-down with whole-unit 1:1 copies, comparison with
-       2 x iref, boost steering and the boost latch
-     - vdd vss zd_i zd_q iref2 ibb ibd err ibc vr pd
+       2 x iref, boost steering, the boost latch and the joined edge
+     - vdd vss zd_i zd_q iref2 ibb ibd err ibc vr pd joined
    * - droq_agc
-     - folded-cascode OTA, C_agc with its series zero, replica preset held
-       until ready, I_C output
-     - vdd vss err ibc iba vr ready pd
+     - folded-cascode OTA, C_agc with its series zero, cascoded I_C output
+       and its replica, preset from iba and ibs held until joined
+     - vdd vss err ibc iba ibs vr ready joined pd
    * - droq_bias
-     - iref mirror bank with the temperature slope of I_F, I_B, vr replica
+     - iref mirror bank with the temperature slope of I_F and its copy ibs,
+       I_B, vr replica
        with its filtered feed and its power-down divider, supply-good
        detector, output DC resistors returned to the filter node vo, enable,
        ready and kick
-     - vdd vss en boost_dis iref ibf ibb iref2 ibd iba vr pd ready kick
+     - vdd vss en boost_dis iref ibf ibb iref2 ibd iba ibs vr pd ready kick
        iout_i iout_q
 
 2. Interface signals
@@ -84,13 +85,26 @@ typical.
    * - iba
      - droq_bias
      - droq_agc
-     - 5 uA sourced, the AGC's own bias and preset reference
+     - 5 uA sourced, the AGC's own bias and the flat part of its preset
+   * - ibs
+     - droq_bias
+     - droq_agc
+     - 3.4 uA sourced, two reference units less half of the XTRC current of
+       the slope cell; 2.0 uA to 4.5 uA over the crossings, higher at high
+       temperature and with high resistors (agc_preset bench)
    * - ibc
      - droq_agc, droq_detector
      - droq_core
      - I_C, the AGC output plus the steered boost, sourced into the core's
-       NMOS diode; balance 1.3 to 1.5 uA over the corners, preset 1.46 uA
-       from 28 iba sink units into 24 copies of the output device
+       NMOS diode; balance 1.17 uA to 1.86 uA over the corners and
+       crossings, preset from 14 iba and 6 ibs sink units into 24 copies of
+       the output device, within -2 % and +13 % of the balance (copies of
+       the wakeup bench with an ammeter on the AGC output)
+   * - joined
+     - droq_detector
+     - droq_agc
+     - full-swing logic; rises 0.4 us to 0.6 us after the boost latch sets
+       and ends the preset
    * - vr
      - droq_bias
      - all
@@ -139,4 +153,14 @@ The following ports were changed, each for the reason given.
    * - droq_agc
      - adds iba
      - The OTA and the preset replica need a bias of their own, and the preset
-       is a ratio of it.
+       is partly a ratio of it.
+   * - droq_agc, droq_bias
+     - adds ibs
+     - The balance I_C moves with temperature and the resistor corner, which
+       iba does not, so the rest of the preset comes from a copy of the
+       slope cell's current.
+   * - droq_agc, droq_detector
+     - adds joined
+     - Held until the loop joins instead of until ready, the preset carries
+       I_C through the boosted growth, which shortened the wake-up at
+       slow_cold from 4.69 us to 2.97 us.

@@ -156,3 +156,41 @@ signoff/pending.
   1.62 V.
 - The detector reading is off by more than 5 % at the same two corners
   (section 2).
+
+4. Wake-up after the preset change
+----------------------------------
+
+The AGC preset now follows the balance of I_C over temperature, supply and
+process (doc/failures.rst, 2.4). The wakeup and agc_block benches of
+runs/crossings.toml were run again on that commit, with the drawn core
+extracted and the other blocks schematic. The cdta_loop, detector and
+bias_block benches were not run again. The table gives the wake-up at each
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up
+     - Before the change
+   * - slow_cold_passives_low
+     - 2.10 us
+     - 3.02 us
+   * - slow_hot_passives_high
+     - 2.90 us
+     - 8.35 us
+   * - fast_hot_low_supply
+     - 2.47 us
+     - 5.08 us
+   * - fast_hot_low_supply_passives_high
+     - 2.98 us
+     - 7.57 us
+   * - fast_cold_passives_low
+     - 2.60 us
+     - 5.64 us
+
+Frequency, amplitude and THD read within 0.2 % of section 3 and the phase
+error within 0.01 deg, so the frequency and THD at slow_cold_passives_low stay outside the limits
+(pending crossings_slow_cold_passives_low). With iba and ibs fixed by the
+bench, the agc_block bench gives a preset of 1.53 uA to 1.58 uA, settled
+within 0.23 us to 0.27 us of the bias coming up, at the five corners.

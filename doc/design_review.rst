@@ -175,13 +175,13 @@ Each was run on the shortest bench that shows it.
        for a step up and a step down. The boost is latched off once the
        target is first reached, and the vr replica is fed through a 2.6 us
        filter so that the iref step does not kick the oscillation.
-     - Met at the bench's step time: 3.3 %, 21.3 % and 3.7 % (agc_step, drawn core extracted). The figure depends on the phase of the step, up to 35 % at slow_cold (pending agc_step_phase).
+     - Met at the bench's step time: 3.3 %, 22.6 % and 3.9 % (agc_step, drawn core extracted). The figure depends on the phase of the step, up to 35 % at slow_cold (pending agc_step_phase).
    * - 5
      - The frequency holds only because the corners pair temperature with the
        capacitor corner.
      - I_F carries a temperature slope, and frequency, wake-up and amplitude
        rows run at the temperature and supply crossings of each corner.
-     - Frequency met at every crossing (1.714 to 2.288 MHz). wakeup_crossings missed at two points (pending).
+     - Frequency met at every crossing (1.714 to 2.288 MHz). wakeup_crossings met, 2.47 to 3.73 us, with the AGC preset tracked to the balance of I_C (failures 2.4).
 
 3. Review of the first transistor-level circuit
 -----------------------------------------------
@@ -226,7 +226,7 @@ budget.
      - Zero below crossover, boost latched off at the target, preset at
        balance, vr replica fed through a filter.
      - agc_overshoot and agc_loop_margin rows at every corner
-     - Closed for the rows: agc_overshoot 3.3, 21.3 and 3.7 %, agc_loop_margin 49.0 to 50.2 deg. The step-phase dependence and the crossing wake-ups stay open (pending agc_step_phase, wakeup_crossings).
+     - Closed for the rows: agc_overshoot 3.3, 22.6 and 3.9 %, agc_loop_margin 47.9 to 49.5 deg, and the crossing wake-ups 2.47 to 3.73 us with the preset tracked to the balance (failures 2.4). The step-phase dependence stays open (pending agc_step_phase).
    * - C4
      - H
      - With I_F flat in temperature the frequency left 1.70 to 2.30 MHz at
@@ -235,14 +235,14 @@ budget.
        its start-up and its loop margin shown by rows.
      - gm_temperature, slope_startup, slope_loop_margin, frequency_crossings,
        wakeup_crossings and amplitude crossing rows
-     - Open in part: gm_temperature 1.27 %, slope_loop_margin 83.4 deg and frequency_crossings met, slope_startup missed at slow_cold since the vo filter (failures 4.14), wakeup_crossings missed (pending).
+     - Open in part: gm_temperature 1.27 %, slope_loop_margin 83.4 deg and frequency_crossings met, slope_startup missed at slow_cold since the vo filter (failures 4.14), wakeup_crossings met (2.47 to 3.73 us).
    * - C5
      - H
      - A supply ramp with en already high did not settle.
      - A supply-good detector holds run low until vdd is high enough for the
        core, so every hold, clamp and preset restarts as at an enable edge.
      - powerup_wakeup, reenable_wakeup and short_enable_wakeup rows
-     - Open: reenable_wakeup 1.45 us and short_enable_wakeup 5.30 us met; powerup_wakeup 6.36 us at typical and bias_startup at slow_cold missed since the vo filter (failures 4.14).
+     - Open: reenable_wakeup 3.54 us and short_enable_wakeup 3.34 us met at worst; powerup_wakeup 6.36 us at typical (not run again since the AGC preset changed) and bias_startup at slow_cold missed since the vo filter (failures 4.14).
    * - C6
      - M
      - The loss-pair tail at slow_cold had less than its Vdsat across it.
@@ -255,7 +255,7 @@ budget.
        corners.
      - Whole unit instances only. No netlist in spice/ uses nf.
      - agc_block bench in make crossings; agc_offset row
-     - Closed: the AGC preset is 1.39 to 1.46 uA over the crossings.
+     - Closed: the AGC preset, from whole units of iba and ibs, is 1.18 to 1.86 uA over the corners and crossings (agc_preset bench).
    * - C8
      - M
      - The settled amplitude was 5 to 10 % low at the corners.
@@ -297,13 +297,13 @@ the changed plan gave the cases below.
      - M
      - The delay of the holds adds phase lag inside the amplitude loop.
      - agc_loop_margin row
-     - Closed: 49.0 to 50.2 deg.
+     - Closed: 47.9 to 49.5 deg.
    * - D3
      - M
      - The wake-up budget must carry the growth term gm sin(phi) of the
        path phases at every corner.
      - wakeup and wakeup_crossings rows
-     - Open: wakeup met (5.40 us worst), wakeup_crossings missed (pending).
+     - Closed: wakeup 2.85 to 3.40 us and wakeup_crossings 2.47 to 3.73 us.
    * - D4
      - M
      - The planned slope of I_F (0.42 %/K) had to hold gm within 2 % over

@@ -124,17 +124,41 @@ extracted core.
    rescales the balance at once.
 
 2.4 Preset off balance at the crossings
-   The AGC preset is a fixed ratio of iba (1.46 uA), while the balance of
-   I_C follows the loss pair on I_F, which rises with temperature. The
-   supply also moves the balance, through a path not traced yet. At typical,
-   -20 C and 1.98 V the preset sits above balance and the envelope
-   overshoots to 24.6 uA, taking 7.19 us to settle. At slow_cold, 85 C and
-   1.62 V it sits below balance, so the envelope reaches 18.9 uA at 2.6 us,
-   falls to 14.9 uA at 4.9 us and settles only at 8.35 us on the
-   integrator's creep (wakeup bench, drawn core extracted). This is not
-   mended, and wakeup_crossings stays pending. A preset taken from an
-   I_F-derived current, with the output device and its replica cascoded,
-   is the next step.
+   The AGC preset was a fixed ratio of iba, 28 sink units into 24 copies of
+   the output device. The wake-up took 7.19 us at typical, -20 C and 1.98 V
+   and 8.35 us at slow_cold, 85 C and 1.62 V (wakeup bench, drawn core
+   extracted, the other blocks schematic). Copies of the same runs with an
+   ammeter on the AGC output showed two causes.
+
+   - At typical, -20 C and 1.98 V the boost latch set 34 ns after the
+     enable edge, long before ready (0.48 us) and with its set input low, in
+     one 2 ns step of the run as bp rose. That run had no boost, the loop
+     joined 0.8 us after the edge with the amplitude near zero, and the
+     preset, far above balance, carried the growth.
+   - At slow_cold, 85 C and 1.62 V the preset gave 1.38 uA against a
+     balance of 1.86 uA, the settled I_C. Over the corners and crossings
+     the balance runs from 1.17 uA (fast_hot, -20 C) to 1.86 uA, rises 21
+     to 33 % from -20 C to 85 C and is about 20 % higher at ss than at ff,
+     while the iba preset stays nearly flat.
+
+   The latch is now held clear until armed. The replica sinks 14 iba units
+   and 6 units of ibs, a new output of droq_bias made of two reference
+   units less half of the XTRC current, which rises with temperature and
+   with the resistor corner as the balance does. XMO and its 24 copies are
+   W/L 4/2 and cascoded by devices with their gates at vss, and the replica
+   holds C_agc until joined, 0.4 to 0.6 us after the boost latch, instead
+   of until ready. This is the first attempt recorded against
+   wakeup_crossings, and it meets the row: 2.47 us to 3.73 us over the
+   twelve crossing points, the worst at slow_cold, 85 C and 1.98 V, and
+   2.85 us, 2.97 us and 3.40 us at typical, slow_cold and fast_hot (wakeup
+   bench, drawn core extracted). The preset lies within -2 % and +13 % of
+   the balance, highest at 1.98 V, because the preset rises 3 to 4 % from
+   1.62 V to 1.98 V (agc_preset bench) while the balance falls by up to 6 %
+   at 85 C. The preset spreads 3.0 % sigma over mean under 30 fixed seeds
+   of droq_bias and droq_agc alone (agc_preset bench, typical). With the
+   replica released at ready instead of joined, the wake-up read 4.69 us at
+   slow_cold and 3.64 us at fast_hot. The ibs leg adds about 10 uA to the
+   settled supply current, 464 uA at typical.
 
 3. AGC
 ------
@@ -157,6 +181,15 @@ extracted core.
    The default integration stopped with "timestep too small" at a 300 mV err
    edge in the block bench. The block bench uses gear integration and prints
    no figures if the run stops early.
+
+3.5 Block bench stopped at the err edge again
+   With the cascoded output and the ibs preset, the agc_block run at ss,
+   1.62 V, -20 C with low passives (make crossings) stopped with "timestep
+   too small" on the vr source branch at the +300 mV err edge. The bench
+   drove vr straight from an ideal source onto the input gate. It now feeds
+   vr through 14 kohm, the output resistance of the vr replica, decoupled
+   by 20 pF as in the core, and all five crossing corners run to the end
+   with the preset and its settling unchanged within 0.1 %.
 
 4. Bias
 -------

@@ -2,7 +2,7 @@
 * droq_bias.spice : bias mirror bank, vr replica, enable and ready
 * ============================================================================
 
-.subckt droq_bias vdd vss en boost_dis iref ibf ibb iref2 ibd iba vr pd ready kick iout_i iout_q
+.subckt droq_bias vdd vss en boost_dis iref ibf ibb iref2 ibd iba ibs vr pd ready kick iout_i iout_q
 
 * ----------------------------------------------------------------------------
 * Enable logic
@@ -236,6 +236,88 @@ XO8  ibd   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 p
 XO9  iba   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ----------------------------------------------------------------------------
+* Slope copy for the AGC preset
+* ----------------------------------------------------------------------------
+
+* ibs is two reference units less half of the XTRC current, about 3.4 uA
+* near 27 C. It rises with temperature and is higher at the high resistor
+* corner, as the balance I_C of the condition pairs is, and the AGC presets
+* I_C from it and from iba.
+XO11 ibs   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO12 ibs   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Half of the XTRC current: a second follower at the current density of XTF
+* holds tref2 at tref, across a string of twice the units. Its own string
+* keeps the copy off tref, so I_F and the slope loop do not see it.
+XTF2  ibs   tgate tref2 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58  $ half of XTF, 6.4 uA
+
+* tref2 string, sixty-four XTRC units
+XTRS01 tref2 s1    vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS02 s1    s2    vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS03 s2    s3    vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS04 s3    s4    vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS05 s4    s5    vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS06 s5    s6    vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS07 s6    s7    vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS08 s7    s8    vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS09 s8    s9    vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS10 s9    s10   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS11 s10   s11   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS12 s11   s12   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS13 s12   s13   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS14 s13   s14   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS15 s14   s15   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS16 s15   s16   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS17 s16   s17   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS18 s17   s18   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS19 s18   s19   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS20 s19   s20   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS21 s20   s21   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS22 s21   s22   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS23 s22   s23   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS24 s23   s24   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS25 s24   s25   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS26 s25   s26   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS27 s26   s27   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS28 s27   s28   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS29 s28   s29   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS30 s29   s30   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS31 s30   s31   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS32 s31   s32   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS33 s32   s33   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS34 s33   s34   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS35 s34   s35   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS36 s35   s36   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS37 s36   s37   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS38 s37   s38   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS39 s38   s39   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS40 s39   s40   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS41 s40   s41   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS42 s41   s42   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS43 s42   s43   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS44 s43   s44   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS45 s44   s45   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS46 s45   s46   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS47 s46   s47   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS48 s47   s48   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS49 s48   s49   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS50 s49   s50   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS51 s50   s51   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS52 s51   s52   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS53 s52   s53   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS54 s53   s54   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS55 s54   s55   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS56 s55   s56   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS57 s56   s57   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS58 s57   s58   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS59 s58   s59   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS60 s59   s60   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS61 s60   s61   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS62 s61   s62   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS63 s62   s63   vss sky130_fd_pr__res_high_po W=1 L=3.16
+XTRS64 s63   vss   vss sky130_fd_pr__res_high_po W=1 L=3.16
+
+* ----------------------------------------------------------------------------
 * vr replica
 * ----------------------------------------------------------------------------
 
@@ -408,5 +490,7 @@ CW14 pgs    vss 20f   $ estimated wire load
 CW15 tref   vss 30f   $ estimated wire load
 CW16 ptat   vss 30f   $ estimated wire load
 CW17 pfeed  vss 30f   $ estimated wire load
+CW18 ibs    vss 50f   $ estimated wire load
+CW19 tref2  vss 30f   $ estimated wire load
 
 .ends droq_bias

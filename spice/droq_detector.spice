@@ -2,7 +2,7 @@
 * droq_detector.spice : peak amplitude detector and boost latch
 * ============================================================================
 
-.subckt droq_detector vdd vss zd_i zd_q iref2 ibb ibd err ibc vr pd
+.subckt droq_detector vdd vss zd_i zd_q iref2 ibb ibd err ibc vr pd joined
 
 * Each zd input is held near vr by a class-AB current follower. Its PMOS
 * output carries the negative half of the zd current and its NMOS output the
@@ -493,10 +493,13 @@ XS2N   sm    u     vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0
 XS3P   set   nset  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XS3N   set   nset  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* NOR latch, done = not (pd or doneb), doneb = not (set or done)
-XL1P   lm1   pd    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* NOR latch, done = not (armb or doneb), doneb = not (set or done). It is
+* held clear until armed, not only in power-down: released at the enable
+* edge, it flipped on the edge of bp at typical, -20 C and 1.98 V in the
+* 2 ns steps of the wakeup bench and dropped the boost.
+XL1P   lm1   armb  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XL2P   done  doneb lm1   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XL1N   done  pd    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL1N   done  armb  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XL2N   done  doneb vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XL3P   lm2   set   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XL4P   doneb done  lm2   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -510,6 +513,10 @@ XCJN   join  vss   sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XJN3   join  doneb vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJBP   joinb join  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJBN   joinb join  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* joined, the AGC's preset release
+XJOP   joined joinb vdd  vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XJON   joined joinb vss  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Boost
@@ -539,5 +546,6 @@ CWBB   ibb   vss   20f                                                          
 CWBD   ibd   vss   20f                                                                                  $ estimated wire load
 CWBC   ibc   vss   20f                                                                                  $ estimated wire load
 CWVR   vr    vss   20f                                                                                  $ estimated wire load
+CWJN   joined vss  10f                                                                                  $ estimated wire load
 
 .ends droq_detector

@@ -29,13 +29,14 @@ power-down controls pd and ready from droq_bias.
                    +-----v-----+  I_F, vr, pd, ready, kick
                    | droq_bias +---------------------------+
                    +--+-----+--+                           |
-     iref2, ibb, ibd  |     | iba               +----------v----------+
+     iref2, ibb, ibd  |     | iba, ibs          +----------v----------+
                       |     +-------+           | droq_core           +--> iout_i
               +-------v-------+     |    zd_i   | CDTA1 x ---> CDTA2  +--> iout_q
               | droq_detector |<----|-----------+ CDTA1 <--- x CDTA2  |
               |               |<----|-----------+ C1 on z1, C2 on z2  |
               +--+---------+--+     |    zd_q   +----------^----------+
-                 | err     | I_B    |                      |
+                 | err,    | I_B    |                      |
+                 | joined  |        |                      |
               +--v-------+ |        |                      |
               | droq_agc |<|--------+                      |
               +----+-----+ |                               |
@@ -54,7 +55,7 @@ The table gives each pin of the droq subcircuit with what it needs.
 
 | Pin | Direction | Level | Needs |
 |---|---|---|---|
-| vdd | supply | 1.62 V to 1.98 V | about 454 uA settled at typical; a ramp from 0 V with en high restarts as an enable edge once a supply-good detector trips (about 1.56 V at ss and -20 C) |
+| vdd | supply | 1.62 V to 1.98 V | about 464 uA settled at typical; a ramp from 0 V with en high restarts as an enable edge once a supply-good detector trips (about 1.56 V at ss and -20 C) |
 | vss | supply | 0 V | substrate and ground |
 | en | input | CMOS, vss or vdd | high runs, low powers down; ready rises 0.39 us to 0.72 us after the rising edge (bias_block in make crossings) |
 | boost_dis | input | CMOS, vss or vdd | low for normal use; high removes the boost for the unboosted comparison |
@@ -147,6 +148,41 @@ run each corner at -20 C and 85 C and at 1.62 V and 1.98 V.
 | slope_startup | within 3 % | -73.5 % at slow_cold | -73.5 to -0.03 % | missed |
 | if_mismatch | at most 2 % sigma/mean | 1.64 % | | met |
 
+The AGC preset now follows the balance of I_C (doc/failures.rst, 2.4). On
+that commit the rows below were run again with `signoff sim`, one bench at
+one corner at a time, with the drawn core extracted and the other blocks
+schematic. The other rows of the table above were not run again on it, and
+the powerup bench was not run.
+
+| Row | Limit | Worst figure | Range | State |
+|---|---|---|---|---|
+| wakeup | at most 6 us | 3.40 us at fast_hot | 2.85 to 3.40 us | met |
+| phase_error | at most 2 deg | 0.20 deg at fast_hot | 0.15 to 0.20 deg | met |
+| amplitude_i | 17 to 23 uA | 19.38 uA at fast_hot | 19.38 to 19.46 uA | met |
+| amplitude_q | 17 to 23 uA | 19.48 uA at typical | 19.48 to 19.53 uA | met |
+| thd_i | at most -34 dBc | -36.0 dBc at slow_cold | -43.7 to -36.0 dBc | met |
+| thd_q | at most -34 dBc | -35.4 dBc at slow_cold | -44.2 to -35.4 dBc | met |
+| supply_current | at most 500 uA at typical | 464 uA | | met |
+| powerdown_current | at most 1 uA at fast_hot | 0.456 uA | | met |
+| frequency_typical | 1.94 to 2.06 MHz at typical | 1.997 MHz | | met |
+| frequency | 1.70 to 2.30 MHz | 2.288 MHz at fast_hot | 1.714 to 2.288 MHz | met |
+| agc_overshoot | at most 30 % | 22.6 % at slow_cold | 3.3 to 22.6 % | met |
+| agc_loop_margin | at least 45 deg | 47.9 deg at slow_cold | 47.9 to 49.5 deg | met |
+| agc_offset | at most 10 mV sigma | 4.71 mV | | met |
+| rewake | at most 6 us | 3.46 us at fast_hot | 2.68 to 3.46 us | met |
+| reenable_wakeup | at most 6 us | 3.54 us at fast_hot | 1.93 to 3.54 us | met |
+| short_enable_wakeup | at most 6 us | 3.34 us at fast_hot | 2.78 to 3.34 us | met |
+| detector_error | within 5 % | 3.75 % at fast_hot | 2.87 to 3.75 % | met |
+| phase_error_mismatch | within 3 deg | -0.63 deg | -0.63 to 0.28 deg | met |
+| amplitude_i_mismatch | 17 to 23 uA | 17.74 uA | 17.74 to 21.00 uA | met |
+| amplitude_q_mismatch | 17 to 23 uA | 17.95 uA | 17.95 to 20.91 uA | met |
+| wakeup_mismatch | at most 6 us | 4.24 us | | met |
+| frequency_crossings | 1.70 to 2.30 MHz | 2.288 MHz | 1.714 to 2.288 MHz | met |
+| wakeup_crossings | at most 6 us | 3.73 us at slow_cold, 85 C, 1.98 V | 2.47 to 3.73 us | met |
+| amplitude_i_crossings | 17 to 23 uA | 19.12 uA | 19.12 to 20.16 uA | met |
+| amplitude_q_crossings | 17 to 23 uA | 19.26 uA | 19.26 to 20.23 uA | met |
+| slope_loop_margin | at least 45 deg | 83.4 deg at fast_hot | 83.4 to 84.8 deg | met |
+
 The drawn core signs off on its own in signoff/droq_core.toml with zero DRC
 errors, an LVS match and core_phase_error met at the three corners, with an
 area of 88,697 um2.
@@ -179,9 +215,6 @@ sign-off from a release.
 - detector_error_mismatch. The detector reading spans -3.15 % to 7.20 % at
   three sigma over the 30-sample run, against 5 %. The hold paths read 3.2 %
   to 4.2 % sigma each, against the 2 % that each needs.
-- wakeup_crossings. The wake-up is 7.19 us at typical, -20 C, 1.98 V and
-  8.35 us at slow_cold, 85 C, 1.62 V, because the AGC preset is a fixed
-  ratio of iba while the balance of I_C moves with temperature and supply.
 - crossings_slow_cold_passives_low. In make crossings at ss, 1.62 V, -20 C
   with low resistors and MIM, the frequency is 1.679 MHz and THD is
   -30.1 dBc (doc/crossings.rst).
@@ -217,8 +250,9 @@ The make targets below run longer records outside CI.
 |---|---|---|
 | make crossings | each block's shortest bench at slow and cold, fast and hot at 1.62 V, and passives against transistors | doc/crossings.rst |
 | make first-power-up | electrode charge after the first power-up, and wake-up against the electrode voltage | section 2 of this file |
-| make unboosted | the 40 us wake-up with boost_dis high at the three corners | not run in this state |
+| make unboosted | the 40 us wake-up with boost_dis high at the three corners | run at typical only on the commit that tracks the AGC preset: 5.78 us, against 2.85 us with the boost |
 | make margins | operating-point margins of the core at slow_cold | doc/design_review.rst, finding C6 |
+| make preset | the AGC preset at the crossings, and its spread over 30 fixed seeds of droq_bias and droq_agc alone | doc/failures.rst, 2.4 |
 | make plot-layout | the layout picture | doc/droq_core_layout.png |
 
 ## 8. Repository
