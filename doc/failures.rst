@@ -139,7 +139,7 @@ extracted core.
      balance of 1.86 uA, the settled I_C. Over the corners and crossings
      the balance runs from 1.17 uA (fast_hot, -20 C) to 1.86 uA, rises 21
      to 33 % from -20 C to 85 C and is about 20 % higher at ss than at ff,
-     while the iba preset stays nearly flat.
+     while iba, a copy of iref, has no temperature slope of its own.
 
    The latch is now held clear until armed. The replica sinks 14 iba units
    and 6 units of ibs, a new output of droq_bias made of two reference
