@@ -308,6 +308,19 @@ extracted core.
    park at vdd slow before XTK was added; with XTK the typical wake-up is
    2.30 us.
 
+4.16 Power-up wake-up at typical
+   With 4.14 and 4.15 mended, powerup_wakeup still read 6.31 us at typical
+   (powerup bench, drawn core extracted). A trace of the run showed the
+   boosted growth about twice as fast as at an enable on a settled supply
+   (85 mV of z amplitude 0.5 us after ready, against 48 mV), so the boost
+   latch set with the output at 25 uA. The integrator, released at ready,
+   then took I_C down and the amplitude fell to 13.5 uA before it
+   recovered. Halving the slope cell's loop capacitor gave 6.32 us and
+   6.33 us, with tgate parked at vr or at vdd. The preset held until
+   joined (2.4) keeps I_C at its preset through the landing, and the same
+   bench reads 5.17 us at typical, 3.28 us at slow_cold and 1.37 us at
+   fast_hot.
+
 5. Detector
 -----------
 
