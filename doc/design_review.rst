@@ -235,14 +235,14 @@ budget.
        its start-up and its loop margin shown by rows.
      - gm_temperature, slope_startup, slope_loop_margin, frequency_crossings,
        wakeup_crossings and amplitude crossing rows
-     - Open in part: gm_temperature 1.27 %, slope_loop_margin 83.4 deg and frequency_crossings met, slope_startup missed at slow_cold since the vo filter (failures 4.14), wakeup_crossings met (2.47 to 3.73 us).
+     - Closed: gm_temperature 1.19 %, slope_loop_margin 83.4 deg worst, slope_startup within 0.02 % with the slope cell parked at vdd (failures 4.15), frequency_crossings met, wakeup_crossings met with the preset tracked to the balance (failures 2.4).
    * - C5
      - H
      - A supply ramp with en already high did not settle.
      - A supply-good detector holds run low until vdd is high enough for the
        core, so every hold, clamp and preset restarts as at an enable edge.
      - powerup_wakeup, reenable_wakeup and short_enable_wakeup rows
-     - Open: reenable_wakeup 3.54 us and short_enable_wakeup 3.34 us met at worst; powerup_wakeup 6.36 us at typical (not run again since the AGC preset changed) and bias_startup at slow_cold missed since the vo filter (failures 4.14).
+     - Closed: powerup_wakeup 5.17 us at typical, 3.28 us at slow_cold and 1.37 us at fast_hot, and bias_startup -1.00 % to 0.70 %, with the feed cascode biased off vr (failures 4.14 to 4.16); reenable_wakeup and short_enable_wakeup met.
    * - C6
      - M
      - The loss-pair tail at slow_cold had less than its Vdsat across it.
@@ -333,3 +333,53 @@ the changed plan gave the cases below.
        output DC level out of compliance.
      - output_headroom and output_headroom_mismatch rows
      - Closed: 51 kohm returned to vo, 186 mV of room at three sigma (output_offset, 30 samples at typical, drawn core extracted).
+
+5. Review of the preset, feed cascode and slope-cell park
+---------------------------------------------------------
+
+Three changes went into the plan together. The AGC preset sinks iba and
+ibs units and holds until the detector's joined edge. The feed cascode's
+gate comes from a diode of its own. The slope cell's gate line is parked
+at vdd. A fresh reading of the specification and these changes gave the
+cases below, worked by hand and on small decks of the kit's devices. The
+state column gives what was run on the built circuit in answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 4 40 25 25
+
+   * - ID
+     - Sev
+     - Failing case
+     - Covered by
+     - State
+   * - R1
+     - H
+     - With boost_dis high and the preset below balance (-2 % at one
+       crossing, lower under mismatch), the kick decays, the latch never
+       sets, joined never comes and the integrator stays in its preset, so
+       the oscillation never forms.
+     - The latch sets once armed when no boost current arrives, so joined
+       follows about 0.4 us after arming with boost_dis high; unboosted
+       design run (runs/unboosted.toml)
+     - Closed where run: with boost_dis high the oscillation formed in
+       7.03 us at slow_cold, 85 C, 1.62 V and in 1.04 us at fast_hot, 85 C,
+       1.62 V (unboosted bench, extracted core). Mismatch samples with
+       boost_dis high were not run.
+   * - R2
+     - M
+     - With the cascode gate on its own diode instead of vr, the feed
+       drains sit lower, and for a short feed leg the feed current would
+       run 2 % to 7 % low, moving every copy of pgate and the amplitude.
+     - The feed legs are W/L 16/8, whose output conductance is small;
+       bias_startup and amplitude crossing rows
+     - Closed as built: I_F within 0.6 % of the gate on vr at the three
+       corners (bias_startup, schematic), amplitude_i_crossings 19.00 uA
+       worst at fast_hot, -20 C, 1.98 V (wakeup bench, extracted core).
+   * - R3
+     - L
+     - No failing case was found for the slope cell parked at vdd at power
+       down, a short enable, a re-enable or an enable during a supply ramp.
+     - powerdown_current, short_enable_wakeup, reenable_wakeup and
+       powerup_wakeup rows
+     - Closed: all four met at the three corners.
