@@ -358,6 +358,18 @@ extracted core.
    corners. The cause has not been traced yet. This is not mended and is
    listed in signoff/pending.
 
+5.8 Hold paths over 2 % under mismatch
+   The detector reading spanned -3.15 % to 7.20 % at three sigma over 30
+   fixed seeds at typical, against 5 %. One kit Vth sigma on each device
+   in turn put the hold paths at 3.2 % to 3.7 %, led by XCNI, one unit
+   against four (3.1 %), the two XCPI units against eight (1.8 %) and each
+   side of the PMOS flip (1.5 %). The hold copies, the flip and the hold
+   devices were resized for area where these terms came from, and the trim
+   was set to five sixths of an ibd unit. The span is now -1.32 % to
+   3.72 % (detector bench, 30 samples, typical, schematic), detector_error
+   is 1.41 % at typical, and the wake-up at slow_cold reads 3.12 us with
+   the crossings within 3.85 us (wakeup bench, extracted core).
+
 6. Measurements
 ---------------
 

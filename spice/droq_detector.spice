@@ -134,36 +134,36 @@ XGXIA  dxi   vcp   fxi   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16  as=1
 XGXIB  dxi   vcp   fxi   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16  as=1.16  pd=8.58 ps=8.58
 XGRIA  dri   vcp   fri   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16  as=1.16  pd=8.58 ps=8.58
 XGRIB  dri   vcp   fri   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16  as=1.16  pd=8.58 ps=8.58
-XDXI   dxi   dxi   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58   $ NMOS mirror unit
-XDRI   dri   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XDXI   dxi   dxi   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58  as=0.58  pd=4.58 ps=4.58   $ NMOS mirror unit, W 2 for headroom under pgi
+XDRI   dri   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * positive half, eight units under a cascode at vr
-XNCI1  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58   $ x8, 34 uA maximum
-XNCI2  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XNCI3  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XNCI4  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XNCI5  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XNCI6  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XNCI7  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XNCI8  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XNKI1  zd_i  vrd    nki   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58   $ cascode gives the copy the same drain voltage
-XNKI2  zd_i  vrd    nki   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNKI3  zd_i  vrd    nki   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNKI4  zd_i  vrd    nki   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNKI5  zd_i  vrd    nki   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNKI6  zd_i  vrd    nki   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNKI7  zd_i  vrd    nki   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNKI8  zd_i  vrd    nki   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNCI1  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58   $ x8, 34 uA maximum
+XNCI2  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCI3  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCI4  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCI5  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCI6  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCI7  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCI8  nki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNKI1  zd_i  vrd    nki   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58   $ cascode gives the copy the same drain voltage
+XNKI2  zd_i  vrd    nki   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNKI3  zd_i  vrd    nki   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNKI4  zd_i  vrd    nki   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNKI5  zd_i  vrd    nki   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNKI6  zd_i  vrd    nki   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNKI7  zd_i  vrd    nki   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNKI8  zd_i  vrd    nki   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * negative half, x2 then x4 through a PMOS diode
-XEXIA  pgi   dxi   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XEXIB  pgi   dxi   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XPGI   pgi   pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58   $ carries 1/4 of the output
+XEXIA  pgi   dxi   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58  as=0.58  pd=4.58 ps=4.58   $ x2, XEXI keeps 0.14 V over Vdsat at slow_cold
+XEXIB  pgi   dxi   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XPGI   pgi   pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=3    ad=1.595 as=1.595 pd=11.58 ps=11.58   $ carries 1/4 of the output
 XPGIZ  pgi   pdb   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPSIA  zd_i  pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58   $ x4, 0.35 V of Vsd is enough at slow_cold, area for matching
-XPSIB  zd_i  pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58
-XPSIC  zd_i  pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58
-XPSID  zd_i  pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58
+XPSIA  zd_i  pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=3    ad=1.595 as=1.595 pd=11.58 ps=11.58   $ x4, L 3 for matching, 0.25 V over Vdsat at slow_cold
+XPSIB  zd_i  pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=3    ad=1.595 as=1.595 pd=11.58 ps=11.58
+XPSIC  zd_i  pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=3    ad=1.595 as=1.595 pd=11.58 ps=11.58
+XPSID  zd_i  pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=3    ad=1.595 as=1.595 pd=11.58 ps=11.58
 
 * Loop compensation. The input node integrates on the MIM capacitor, and the
 * series resistor adds the zero that damps the low-current mirror poles.
@@ -171,21 +171,34 @@ XCCI   cci   vss   sky130_fd_pr__cap_mim_m3_1 W=40 L=40                         
 XRCI   zd_i  cci   vss   sky130_fd_pr__res_high_po W=0.69 L=2                                           $ 1.5 kohm
 CWZI   zd_i  vss   50f                                                                                  $ estimated wire load
 
-* quarter copies for the two holds
-XCNI   vni   pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58   $ 1/4 of the negative half
-XCPIA  cki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58   $ 1/4 of the positive half
-XCPIB  cki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XCKIA  pfi   vrd    cki   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XCKIB  pfi   vrd    cki   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XPFIA  pfi   pfi   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58   $ wide and long so the flip holds 1 %
-XPFIB  pfi   pfi   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XPFIC  pfi   pfi   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XPFID  pfi   pfi   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+* Hold copies. One kit Vth sigma on each device in turn (detector bench at
+* 20 uA, typical, schematic) put the first cut's hold paths at 3.2 % to
+* 3.7 % from the detector alone. XCNI, one 5.5/1 unit against four, gave
+* 3.1 %, the two XCPI units against eight 1.8 %, and each side of the 2/2
+* PMOS flip 1.5 %. With the units below each path reads 1.4 % to 1.5 %, and
+* the bench's own legs add about 1 %. The positive copy takes half the
+* output and the flip halves it again, so the flip runs at twice the current
+* density and a lower gm/Id for its area.
+*
+* Keep the mirror units on dri and pgi near this gate area. Both nodes sit
+* in the follower loop: with 9 um2 units on dri or 27.5 um2 units on pgi,
+* one sigma on the pbs bias line moved the holds by 1.0 % and 2.4 %.
+XCNI   vni   pgi   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=3    ad=1.595 as=1.595 pd=11.58 ps=11.58   $ 1/4 of the negative half, 1.1 % of its path, the largest term
+XCPIA  cki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58   $ 1/2 of the positive half, 0.9 % of its path, the largest term
+XCPIB  cki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XCPIC  cki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XCPID  cki   dri   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XCKIA  pfi   vrd    cki   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58   $ triode at the slow_cold peak, XCPI keeps 0.12 V over Vdsat
+XCKIB  pfi   vrd    cki   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XCKIC  pfi   vrd    cki   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XCKID  pfi   vrd    cki   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XPFIA  pfi   pfi   vdd   vdd sky130_fd_pr__pfet_01v8 W=10   L=6    ad=2.9   as=2.9   pd=20.58 ps=20.58   $ W/L 1.67 holds pfi at 0.3 V at slow_cold, 0.4 % of the path
+XPFIB  pfi   pfi   vdd   vdd sky130_fd_pr__pfet_01v8 W=10   L=6    ad=2.9   as=2.9   pd=20.58 ps=20.58
+XPFIC  pfi   pfi   vdd   vdd sky130_fd_pr__pfet_01v8 W=10   L=6    ad=2.9   as=2.9   pd=20.58 ps=20.58
+XPFID  pfi   pfi   vdd   vdd sky130_fd_pr__pfet_01v8 W=10   L=6    ad=2.9   as=2.9   pd=20.58 ps=20.58
 XPFIZ  pfi   pdb   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XFCIA  vpi   pfi   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XFCIB  vpi   pfi   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XFCIC  vpi   pfi   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XFCID  vpi   pfi   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XFCIA  vpi   pfi   vdd   vdd sky130_fd_pr__pfet_01v8 W=10   L=6    ad=2.9   as=2.9   pd=20.58 ps=20.58   $ two of four, 0.5 % of the path
+XFCIB  vpi   pfi   vdd   vdd sky130_fd_pr__pfet_01v8 W=10   L=6    ad=2.9   as=2.9   pd=20.58 ps=20.58
 
 * ----------------------------------------------------------------------------
 * Input follower, Q
@@ -231,53 +244,55 @@ XGXQA  dxq   vcp   fxq   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16  as=1
 XGXQB  dxq   vcp   fxq   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16  as=1.16  pd=8.58 ps=8.58
 XGRQA  drq   vcp   frq   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16  as=1.16  pd=8.58 ps=8.58
 XGRQB  drq   vcp   frq   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16  as=1.16  pd=8.58 ps=8.58
-XDXQ   dxq   dxq   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XDRQ   drq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XDXQ   dxq   dxq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XDRQ   drq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
 
-XNCQ1  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XNCQ2  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XNCQ3  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XNCQ4  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XNCQ5  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XNCQ6  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XNCQ7  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XNCQ8  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XNKQ1  zd_q  vrd    nkq   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNKQ2  zd_q  vrd    nkq   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNKQ3  zd_q  vrd    nkq   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNKQ4  zd_q  vrd    nkq   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNKQ5  zd_q  vrd    nkq   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNKQ6  zd_q  vrd    nkq   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNKQ7  zd_q  vrd    nkq   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XNKQ8  zd_q  vrd    nkq   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNCQ1  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCQ2  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCQ3  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCQ4  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCQ5  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCQ6  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCQ7  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNCQ8  nkq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNKQ1  zd_q  vrd    nkq   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNKQ2  zd_q  vrd    nkq   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNKQ3  zd_q  vrd    nkq   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNKQ4  zd_q  vrd    nkq   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNKQ5  zd_q  vrd    nkq   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNKQ6  zd_q  vrd    nkq   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNKQ7  zd_q  vrd    nkq   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNKQ8  zd_q  vrd    nkq   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
 
-XEXQA  pgq   dxq   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XEXQB  pgq   dxq   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XPGQ   pgq   pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58
+XEXQA  pgq   dxq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XEXQB  pgq   dxq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XPGQ   pgq   pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=3    ad=1.595 as=1.595 pd=11.58 ps=11.58
 XPGQZ  pgq   pdb   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPSQA  zd_q  pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58
-XPSQB  zd_q  pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58
-XPSQC  zd_q  pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58
-XPSQD  zd_q  pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58
+XPSQA  zd_q  pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=3    ad=1.595 as=1.595 pd=11.58 ps=11.58
+XPSQB  zd_q  pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=3    ad=1.595 as=1.595 pd=11.58 ps=11.58
+XPSQC  zd_q  pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=3    ad=1.595 as=1.595 pd=11.58 ps=11.58
+XPSQD  zd_q  pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=3    ad=1.595 as=1.595 pd=11.58 ps=11.58
 
 XCCQ   ccq   vss   sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 XRCQ   zd_q  ccq   vss   sky130_fd_pr__res_high_po W=0.69 L=2
 CWZQ   zd_q  vss   50f                                                                                  $ estimated wire load
 
-XCNQ   vnq   pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=1    ad=1.595 as=1.595 pd=11.58 ps=11.58
-XCPQA  ckq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XCPQB  ckq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XCKQA  pfq   vrd    ckq   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XCKQB  pfq   vrd    ckq   vss sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
-XPFQA  pfq   pfq   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XPFQB  pfq   pfq   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XPFQC  pfq   pfq   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XPFQD  pfq   pfq   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XCNQ   vnq   pgq   vdd   vdd sky130_fd_pr__pfet_01v8 W=5.5  L=3    ad=1.595 as=1.595 pd=11.58 ps=11.58
+XCPQA  ckq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XCPQB  ckq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XCPQC  ckq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XCPQD  ckq   drq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=3    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XCKQA  pfq   vrd    ckq   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XCKQB  pfq   vrd    ckq   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XCKQC  pfq   vrd    ckq   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XCKQD  pfq   vrd    ckq   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XPFQA  pfq   pfq   vdd   vdd sky130_fd_pr__pfet_01v8 W=10   L=6    ad=2.9   as=2.9   pd=20.58 ps=20.58
+XPFQB  pfq   pfq   vdd   vdd sky130_fd_pr__pfet_01v8 W=10   L=6    ad=2.9   as=2.9   pd=20.58 ps=20.58
+XPFQC  pfq   pfq   vdd   vdd sky130_fd_pr__pfet_01v8 W=10   L=6    ad=2.9   as=2.9   pd=20.58 ps=20.58
+XPFQD  pfq   pfq   vdd   vdd sky130_fd_pr__pfet_01v8 W=10   L=6    ad=2.9   as=2.9   pd=20.58 ps=20.58
 XPFQZ  pfq   pdb   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XFCQA  vpq   pfq   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XFCQB  vpq   pfq   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XFCQC  vpq   pfq   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XFCQD  vpq   pfq   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XFCQA  vpq   pfq   vdd   vdd sky130_fd_pr__pfet_01v8 W=10   L=6    ad=2.9   as=2.9   pd=20.58 ps=20.58
+XFCQB  vpq   pfq   vdd   vdd sky130_fd_pr__pfet_01v8 W=10   L=6    ad=2.9   as=2.9   pd=20.58 ps=20.58
 
 * ----------------------------------------------------------------------------
 * Return buffer for err
@@ -290,14 +305,14 @@ XFCQD  vpq   pfq   vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=2    ad=0.58  as=0
 XTBA   tb    ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
 XTBB   tb    ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
 XTBC   tb    ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XXBA   fxb   vrb   tb    vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16  as=1.16  pd=8.58 ps=8.58
-XXBB   fxb   vrb   tb    vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16  as=1.16  pd=8.58 ps=8.58
-XXBC   fxb   vrb   tb    vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16  as=1.16  pd=8.58 ps=8.58
-XXBD   fxb   vrb   tb    vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16  as=1.16  pd=8.58 ps=8.58
-XRBA   frb   vrd    tb    vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16  as=1.16  pd=8.58 ps=8.58
-XRBB   frb   vrd    tb    vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16  as=1.16  pd=8.58 ps=8.58
-XRBC   frb   vrd    tb    vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16  as=1.16  pd=8.58 ps=8.58
-XRBD   frb   vrd    tb    vss sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16  as=1.16  pd=8.58 ps=8.58
+XXBA   fxb   vrb   tb    vss sky130_fd_pr__nfet_01v8 W=8    L=2    ad=2.32  as=2.32  pd=16.58 ps=16.58   $ offset lands on err, 0.2 % of the reading at 8/2
+XXBB   fxb   vrb   tb    vss sky130_fd_pr__nfet_01v8 W=8    L=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XXBC   fxb   vrb   tb    vss sky130_fd_pr__nfet_01v8 W=8    L=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XXBD   fxb   vrb   tb    vss sky130_fd_pr__nfet_01v8 W=8    L=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XRBA   frb   vrd    tb    vss sky130_fd_pr__nfet_01v8 W=8    L=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XRBB   frb   vrd    tb    vss sky130_fd_pr__nfet_01v8 W=8    L=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XRBC   frb   vrd    tb    vss sky130_fd_pr__nfet_01v8 W=8    L=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XRBD   frb   vrd    tb    vss sky130_fd_pr__nfet_01v8 W=8    L=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 XFXB01 fxb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
 XFXB02 fxb   pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -369,50 +384,52 @@ CWZB   vrb   vss   50f
 * its body at vdd, so it stays off in reverse with 0.25 V to spare at
 * fast_hot. Until the latch is armed every hold sits on a replica of the hold
 * unit at 0.42 uA, just above threshold, so the holds start close to their
-* working level and follow the boosted growth within a cycle or two. Hold
-* and copy are one long unit each, so the copy matches the
-* hold within about 1 % and the gate area, which kicks the hold as the cell
-* node swings, stays near that of eight narrow units.
+* working level and follow the boosted growth within a cycle or two.
+
+* Hold and copy are one 4/8 unit each, 0.4 % of each path apiece under the
+* kit model. They keep the W/L of the first 2/4 units, so the hold levels and
+* the reverse margin stay. Their gates add about 0.25 pF to each hold node,
+* and the MIM is smaller by as much.
 
 * hold preset
 XHRP   hpre  pbs   vdd   vdd sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58     $ 0.42 uA
-XHRN   hpre  hpre  vss   vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58  as=0.58  pd=4.58 ps=4.58     $ hold unit as a diode
+XHRN   hpre  hpre  vss   vss sky130_fd_pr__nfet_01v8 W=4    L=8    ad=1.16  as=1.16  pd=8.58 ps=8.58     $ hold unit as a diode
 
 * positive half, I
-XHPI   vpi   hpi   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58  as=0.58  pd=4.58 ps=4.58     $ hold unit, 5 uA at 20 uA
+XHPI   vpi   hpi   vss   vss sky130_fd_pr__nfet_01v8 W=4    L=8    ad=1.16  as=1.16  pd=8.58 ps=8.58     $ hold unit, 5 uA at 20 uA
 XQPI   hpi   vss   vpi   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42     $ one-way charger
-XCHPI  hpi   vss   sky130_fd_pr__cap_mim_m3_1 W=31 L=31                                                  $ 2 pF
+XCHPI  hpi   vss   sky130_fd_pr__cap_mim_m3_1 W=29 L=29                                                  $ 1.7 pF, less the added gate area
 XDPIA  hpi   ndr   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42     $ droop 2 x 25 nA, about 18 %/us of the held current
 XDPIB  hpi   ndr   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42
 XZPI   hpi   armb  hpre  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42     $ preset until armed
-XOPI   iref2 hpi   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58  as=0.58  pd=4.58 ps=4.58     $ 1:1 copy of the hold into the comparison node
+XOPI   iref2 hpi   vss   vss sky130_fd_pr__nfet_01v8 W=4    L=8    ad=1.16  as=1.16  pd=8.58 ps=8.58     $ 1:1 copy of the hold into the comparison node
 
 * negative half, I
-XHNI   vni   hni   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XHNI   vni   hni   vss   vss sky130_fd_pr__nfet_01v8 W=4    L=8    ad=1.16  as=1.16  pd=8.58 ps=8.58
 XQNI   hni   vss   vni   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCHNI  hni   vss   sky130_fd_pr__cap_mim_m3_1 W=31 L=31
+XCHNI  hni   vss   sky130_fd_pr__cap_mim_m3_1 W=29 L=29
 XDNIA  hni   ndr   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDNIB  hni   ndr   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42
 XZNI   hni   armb  hpre  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XONI   iref2 hni   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XONI   iref2 hni   vss   vss sky130_fd_pr__nfet_01v8 W=4    L=8    ad=1.16  as=1.16  pd=8.58 ps=8.58
 
 * positive half, Q
-XHPQ   vpq   hpq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XHPQ   vpq   hpq   vss   vss sky130_fd_pr__nfet_01v8 W=4    L=8    ad=1.16  as=1.16  pd=8.58 ps=8.58
 XQPQ   hpq   vss   vpq   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCHPQ  hpq   vss   sky130_fd_pr__cap_mim_m3_1 W=31 L=31
+XCHPQ  hpq   vss   sky130_fd_pr__cap_mim_m3_1 W=29 L=29
 XDPQA  hpq   ndr   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDPQB  hpq   ndr   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42
 XZPQ   hpq   armb  hpre  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XOPQ   iref2 hpq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XOPQ   iref2 hpq   vss   vss sky130_fd_pr__nfet_01v8 W=4    L=8    ad=1.16  as=1.16  pd=8.58 ps=8.58
 
 * negative half, Q
-XHNQ   vnq   hnq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XHNQ   vnq   hnq   vss   vss sky130_fd_pr__nfet_01v8 W=4    L=8    ad=1.16  as=1.16  pd=8.58 ps=8.58
 XQNQ   hnq   vss   vnq   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCHNQ  hnq   vss   sky130_fd_pr__cap_mim_m3_1 W=31 L=31
+XCHNQ  hnq   vss   sky130_fd_pr__cap_mim_m3_1 W=29 L=29
 XDNQA  hnq   ndr   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDNQB  hnq   ndr   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.122 as=0.122 pd=1.42 ps=1.42
 XZNQ   hnq   armb  hpre  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XONQ   iref2 hnq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XONQ   iref2 hnq   vss   vss sky130_fd_pr__nfet_01v8 W=4    L=8    ad=1.16  as=1.16  pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Comparison with iref2
@@ -425,9 +442,9 @@ XONQ   iref2 hnq   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=4    ad=0.58  as=0
 * Until the boost is latched off the line is a current comparator of its
 * own. It swings between the rails, err rests at vr and the AGC integrator
 * stays at its preset. With the trim below, the extra sinks on the line trip
-* the latch when the holds read 9.6 uA. Each hold sees its phase once a cycle, so during the
-* boosted growth (about 0.09 omega0) the holds lag the amplitude by about
-* 45 %, and the latch sets a little below the target.
+* the latch when the holds read 9.2 uA. Each hold sees its phase once a
+* cycle, so during the boosted growth (about 0.09 omega0) the holds lag the
+* amplitude by about 45 %, and the latch sets a little below the target.
 XPRE   iref2 pdb   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26     $ line high in power-down
 XTS1   tsd   ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58     $ 8.75 uA with XTS2 to XTS5, until the latch
 XTS2   tsd   ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
@@ -438,14 +455,14 @@ XTSW   iref2 doneb tsd   vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29  as=0
 
 * The holds read about 12 % low at typical (kick of the hold gate as the
 * cell node falls, and droop between peaks), and the output copy carries
-* about 4 % more than the detector copy reads, so two thirds of an ibd
-* unit trim the comparison to the target.
-XTR1   iref2 ibd   trm1  vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58     $ two stacks of three units, 1.67 uA
-XTR2   trm1  ibd   trm2  vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XTR3   trm2  ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XTR4   iref2 ibd   trm3  vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XTR5   trm3  ibd   trm4  vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XTR6   trm4  ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+* about 4 % more than the detector copy reads. Five sixths of an ibd unit
+* leave the reading 1.4 % to 1.8 % low over the corners, so the spread of
+* the mismatch run sits inside 5 % either way.
+XTR1   iref2 ibd   trm1  vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58     $ stacks of two and three units, 2.08 uA
+XTR2   trm1  ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XTR3   iref2 ibd   trm2  vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XTR4   trm2  ibd   trm3  vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XTR5   trm3  ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * Until then err is tied to vr and the err resistor is open, since vrb
 * follows vr only through the filter of vrd and lags it by tens of mV for
