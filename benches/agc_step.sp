@@ -11,12 +11,15 @@ DROQ AGC step bench
 
 Vdd        vdd      0        {vdd}
 
-* 10 uA reference with its 10 Mohm, stepped to 10.5 uA from 10 us to 16 us
-Iref       0        iref     pwl(0 10u 10u 10u 10.005u 10.5u 16u 10.5u 16.005u 10u)
+* Step time, moved by the phase rows over half a period
+.param step_at=10u
+
+* 10 uA reference with its 10 Mohm, stepped to 10.5 uA for 6 us
+Iref       0        iref     pwl(0 10u {step_at} 10u {step_at+5n} 10.5u {step_at+6u} 10.5u {step_at+6.005u} 10u)
 Rref       iref     0        10Meg
 
 * the same steps as a voltage, for the measurement only
-Vstep      iref_step 0       pwl(0 1 10u 1 10.005u 1.05 16u 1.05 16.005u 1)
+Vstep      iref_step 0       pwl(0 1 {step_at} 1 {step_at+5n} 1.05 {step_at+6u} 1.05 {step_at+6.005u} 1)
 
 Ven        en_src   0        pulse(0 {vdd} 0.2u 5n 5n 100u 200u)
 Ren        en_src   en       1k

@@ -91,8 +91,8 @@ main figure of each block bench.
 
 The detector's held peak reads 18.78 uA and 18.93 uA for a 20 uA pair with
 the resistors high at 85 C, an error of 6.10 % and 5.37 %, beyond the 5 %
-that the detector_error row allows at the sign-off corners. The cause has
-not been traced yet.
+that the detector_error row allows at the sign-off corners. Section 5 gives
+the reading after the hold copies were resized.
 I_F spans 5.8 uA to 12.5 uA across these corners, against its 10 uA at
 typical. Its temperature slope and the resistor corner both act on it, and
 the sign-off corners pair them differently.
@@ -194,3 +194,37 @@ error within 0.01 deg, so the frequency and THD at slow_cold_passives_low stay o
 (pending crossings_slow_cold_passives_low). With iba and ibs fixed by the
 bench, the agc_block bench gives a preset of 1.53 uA to 1.58 uA, settled
 within 0.23 us to 0.27 us of the bias coming up, at the five corners.
+
+5. Detector and the low-passive corner on the final sizing
+----------------------------------------------------------
+
+The hold copies of the detector were resized for area to bring each hold
+path within 2 % under mismatch (doc/failures.rst, 5.8). On that commit
+(7df3fd2) the detector bench was run again at the two corners where its
+reading had been off, with the detector schematic. The table gives the
+reading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Detector reading at 20 uA
+     - Before the resize
+   * - slow_hot_passives_high
+     - 2.04 %
+     - 6.10 %
+   * - fast_hot_low_supply_passives_high
+     - 1.80 %
+     - 5.37 %
+
+Slow process at 85 C and 1.62 V with high resistors is also reached by the
+slow_cold corner at its crossings, so the row detector_error_crossings of
+signoff/droq.toml now holds this case in CI. Fast process with high
+resistors is not reached by a sign-off corner and stays a record of this run.
+
+The wakeup bench was run again at slow_cold_passives_low on the same
+commit, with the drawn core extracted and the other blocks schematic. It
+reads a wake-up of 2.08 us, 1.680 MHz, 0.49 deg of phase error, 19.31 uA
+and 19.51 uA, and THD of -29.9 dBc and -29.7 dBc. The frequency and THD
+stay outside the limits there (pending crossings_slow_cold_passives_low).
+

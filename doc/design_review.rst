@@ -175,7 +175,7 @@ Each was run on the shortest bench that shows it.
        for a step up and a step down. The boost is latched off once the
        target is first reached, and the vr replica is fed through a 2.6 us
        filter so that the iref step does not kick the oscillation.
-     - Met at the bench's step time: 3.3 %, 22.6 % and 3.9 % (agc_step, drawn core extracted). The figure depends on the phase of the step, up to 35 % at slow_cold (pending agc_step_phase).
+     - Met at the bench's step time: 3.3 %, 22.6 % and 3.9 % (agc_step, drawn core extracted). The figure depends on the phase of the step, up to 36.8 % at slow_cold (row agc_overshoot_phase, pending).
    * - 5
      - The frequency holds only because the corners pair temperature with the
        capacitor corner.
@@ -226,7 +226,7 @@ budget.
      - Zero below crossover, boost latched off at the target, preset at
        balance, vr replica fed through a filter.
      - agc_overshoot and agc_loop_margin rows at every corner
-     - Closed for the rows: agc_overshoot 3.3, 22.6 and 3.9 %, agc_loop_margin 47.9 to 49.5 deg, and the crossing wake-ups 2.47 to 3.73 us with the preset tracked to the balance (failures 2.4). The step-phase dependence stays open (pending agc_step_phase).
+     - Closed for the rows: agc_overshoot 3.3, 22.6 and 3.9 %, agc_loop_margin 47.9 to 49.5 deg, and the crossing wake-ups 2.47 to 3.73 us with the preset tracked to the balance (failures 2.4). The step-phase dependence stays open (row agc_overshoot_phase, pending).
    * - C4
      - H
      - With I_F flat in temperature the frequency left 1.70 to 2.30 MHz at
@@ -383,3 +383,53 @@ state column gives what was run on the built circuit in answer.
      - powerdown_current, short_enable_wakeup, reenable_wakeup and
        powerup_wakeup rows
      - Closed: all four met at the three corners.
+
+6. Review of the reference filter
+---------------------------------
+
+A filter of 440 kohm and 2.25 pF on the gates of the feed leg was proposed
+to spread an iref step over several cycles (doc/failures.rst, 2.3). Its
+bypass, a transmission gate of W 2 um devices on settle, closed from enable
+until ready. A fresh reading of the specification and this change gave the
+cases below, worked by hand and on small decks of the kit's devices with
+ideal logic levels and a fixed ready delay. The filter was not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 4 40 25 25
+
+   * - ID
+     - Sev
+     - Failing case
+     - Covered by
+     - State
+   * - F1
+     - M
+     - Supply ramp from 0 to 1.62 V in 20 us with en high, at fs and ss and
+       -20 C. Closing the leg's drain switch at run lifts the filtered gate
+       by 24 mV to 31 mV (40 % to 49 % of the feed current), and only the
+       bypass can clear it. Its NMOS passes a 0.71 V node with body effect
+       and measures 17 kohm at 1.62 V but 210 kohm at 1.50 V and 820 kohm
+       at 1.45 V, and its PMOS never conducts. With run at 1.50 V the feed
+       current is 27 % high at ready, 8.7 % at 2 us and 2.4 % at 4 us.
+     - A supply-ramp row at fs and ss, -20 C, with run at the lowest
+       supply-good trip, feed current within 2 % at ready
+     - Closed by withdrawing the filter. Two further filters on the PMOS
+       side, whose bypass passes a node 1.2 V below its gate, were tried and
+       not kept for their agc_step figures.
+   * - F2
+     - L
+     - Enable after a long power-down at 1.62 V and -20 C. The bypass
+       measures 10 kohm at ss and 11 kohm to 24 kohm at fs under 24
+       mismatch seeds, so the feed current is 0.8 % (ss) and up to 3.1 %
+       (fs) off at ready and recovers with the filter.
+     - Feed current within 1 % at ready at fs, -20 C, 1.62 V under
+       fixed-seed mismatch
+     - Closed by withdrawing the filter.
+
+Charge injection at ready (0.24 % to 0.50 % of the feed current), leakage at
+ff, 85 C and 1.98 V (0.21 uV on the gate), a re-enable during the boost, a
+200 ns enable pulse, the filter's time constant (1.5 us to 1.6 us), kT/C
+noise (34 uV rms), the reference present before vdd, and mismatch and
+headroom were also worked, and no fault was shown in them.
+

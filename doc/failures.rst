@@ -119,9 +119,51 @@ extracted core.
    fixed z swing, moves 5.5 % at slow_cold and 3.1 % at fast_hot against a
    5 % target, and the balance between gL and gC moves with it, so the
    integrator must carry a step of the balance that it corrects over about
-   3 us. This is not mended. The next step is an I_C made as a fraction of
-   an I_F-derived current steered by the AGC, so that an iref step
-   rescales the balance at once.
+   3 us. After the AGC preset change (2.4) and the resized detector holds
+   (5.8) the same steps read 22.2 %, 34.6 % and 36.8 % (commit 7df3fd2,
+   agc_step bench, drawn core extracted, the other blocks schematic). The
+   row agc_overshoot_phase now runs these step times at every corner and
+   stands in signoff/pending.
+
+   A copy of the bench with the iref step spread over a 1.5 us ramp read
+   12 % at 0.30 us and 0.45 us. Three filters that spread the step inside
+   droq_bias were then tried at slow_cold. The table gives the largest
+   overshoot of the up and down steps at the bench's own step time and at
+   the three later ones.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Filter, each bypassed from enable until ready
+        - Overshoot
+        - Side effects
+      * - 440 kohm and 2.25 pF on the gates of the feed leg XF1 and XF2
+        - 15.4 % to 17.7 %
+        - wake-up 4.99 us at slow_cold against 3.12 us, powerup wake-up
+          5.60 us at typical against 5.17 us
+      * - 440 kohm to a line of its own for the PMOS copies of I_F, the
+          slope cell, iref2, ibd, iba and ibs
+        - 33.2 % to 36.9 %
+        - powerup wake-up 5.17 us at typical
+      * - the same, with the vr replica's feed filter taken from that line
+        - 24.8 % to 30.8 %
+        - misses agc_overshoot itself at the bench's own step time
+
+   A fresh review of the first filter (doc/design_review.rst, section 6)
+   showed that its bypass, an NMOS passing the 0.7 V gate line, hardly
+   conducts at the lowest supply that starts the core at -20 C. The feed
+   leg's turn-on then leaves the feed current 27 % high at ready, decaying
+   with the filter. None of the three was kept.
+
+   The filters also changed the wake-up that comes before the step. With
+   the line for the PMOS copies the envelope was still at 27 uA 3.3 us
+   after enable and moved by 0.2 uA between 7 us and 10 us, where the
+   unfiltered circuit holds within 0.1 uA from 8 us on (agc_step bench,
+   slow_cold). The figures of the second and third filters therefore mix
+   the step with a loop that had not settled. The phase dependence of the
+   unfiltered circuit comes from the step itself. The next step is an I_C
+   made as a fraction of an I_F-derived current steered by the AGC, so
+   that an iref step rescales the balance at once.
 
 2.4 Preset off balance at the crossings
    The AGC preset was a fixed ratio of iba, 28 sink units into 24 copies of
@@ -355,8 +397,10 @@ extracted core.
    In make crossings the detector's held peak read 18.78 uA for a 20 uA
    pair at ss, 1.62 V, 85 C (r1_error 6.10 %) and 18.93 uA at ff, 1.62 V,
    85 C (5.37 %), both with high resistors, against 5 % at the sign-off
-   corners. The cause has not been traced yet. This is not mended and is
-   listed in signoff/pending.
+   corners. The hold copies resized in 5.8 bring the same runs to 2.04 %
+   and 1.80 % (detector bench, commit 7df3fd2, schematic). Which term of
+   the old sizing moved at these corners was not traced. The row
+   detector_error_crossings now holds the slow case in CI.
 
 5.8 Hold paths over 2 % under mismatch
    The detector reading spanned -3.15 % to 7.20 % at three sigma over 30
