@@ -363,6 +363,44 @@ extracted core.
    bench reads 5.17 us at typical, 3.28 us at slow_cold and 1.37 us at
    fast_hot.
 
+4.17 Wake-up tail under mismatch
+   The CI run on commit b4d2f2a read wakeup_mismatch at 6.27 us against
+   6 us, three sigma over 30 samples at typical (wakeup bench, drawn core
+   extracted, the other blocks schematic). Sample 10 took 7.24 us and the
+   other 29 took 2.41 us to 4.80 us. In a copy of that sample's deck ready
+   rose 50 ns earlier than at typical, z rose 57 mV above vr within 50 ns
+   of the release (19 mV at typical), and the first half cycle already
+   reached 24 uA. The boost ran on until the latch, the envelope peaked at
+   29.6 uA, and the integrator took it down to 14.2 uA before it
+   recovered. The table gives the copies of the sample-10 deck that were
+   run, with the wake-up counted against the level from 7 us to 12 us.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Wake-up of sample 10
+      * - none
+        - 7.12 us
+      * - detector of commit 6405bc6, before the hold resize
+        - 6.57 us
+      * - I_B of two units instead of three
+        - 5.72 us
+      * - latch trip 1.25 uA or 2.5 uA earlier
+        - 7.70 us and 6.13 us
+      * - AGC OTA tail and fold sources doubled
+        - 9.01 us
+      * - AGC zero resistor doubled
+        - 6.49 us
+      * - ready capacitor 0.59 pF instead of 0.46 pF
+        - 2.29 us
+
+   The ready capacitor is now 17 um square (0.59 pF). The 30-sample run
+   then reads 4.75 us at three sigma, and the powerup bench at typical
+   reads 5.89 us against 5.58 us in the CI run on b4d2f2a, because the
+   clamps open 0.14 us later during the supply ramp. The wake-up at
+   typical in a copy of the nominal deck moved from 2.90 us to 2.93 us.
+
 5. Detector
 -----------
 

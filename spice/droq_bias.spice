@@ -25,9 +25,12 @@ XL4N bon   boost_dis vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.
 XL5N bon   runb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Ready delay, an eighth of a mirror unit charging a MIM capacitor. The small
-* device keeps the drain swing of the delay node from kicking pgate.
+* device keeps the drain swing of the delay node from kicking pgate. Size the
+* capacitor for the early tail under mismatch, not for typical. At 0.46 pF one
+* sample in thirty released the clamps 50 ns before typical, z rose 57 mV
+* above vr within 50 ns and the envelope rang from 29.6 uA to 14.2 uA.
 XDP  delay pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=4    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.6 uA, stops once delay reaches vdd
-XDC  delay vss   sky130_fd_pr__cap_mim_m3_1 W=15 L=15                                             $ 0.46 pF, 0.3 to 0.5 us with the mirror start-up
+XDC  delay vss   sky130_fd_pr__cap_mim_m3_1 W=17 L=17                                             $ 0.59 pF
 XDN  delay runb  vss vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset in power-down
 
 * ready gate, falls with en at once
