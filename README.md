@@ -71,7 +71,9 @@ at least 200 mV at the three corners and 186 mV at three sigma under the
 30-sample run at typical (rows output_headroom and output_headroom_mismatch).
 
 After the first power-up the electrode capacitors charge from 0 V through the
-output resistors. The first-power-up run at typical gives 0.6 V at 15.4 ms,
+output resistors. The first-power-up run at typical (make first-power-up,
+drawn core extracted, recorded with commit 5408e42 before the bias and
+preset changes) gives 0.6 V at 15.4 ms,
 0.9 V at 30.9 ms and 1.1 V at 55.4 ms. An enable with the electrodes at 0.9 V
 settles in 5.20 us, and at 0.6 V in 8.98 us. From 0 V the outputs sit against
 vss and no oscillation forms. The first enable must therefore wait about
@@ -206,20 +208,19 @@ sign-off from a release.
 - The bias-current DAC for programmable frequency (frequency_dac) and its
   code register are not built yet, so the rows dac_logic_bench, dac_reset,
   dac_route, dac_slack_slow and dac_slack_fast have no bench.
-- agc_step_phase. The agc_overshoot row is met at the bench's own step time,
-  but at slow_cold the same iref steps moved later by 0.15 us to 0.45 us
-  read 22 % to 35 % against 30 %.
+- agc_overshoot_phase. The agc_overshoot row is met at the bench's own step
+  time, but at slow_cold the same iref step moved 0.15 us, 0.30 us and
+  0.45 us later reads 22.2 %, 34.6 % and 36.8 % against 30 % (agc_step
+  bench on commit 7df3fd2, drawn core extracted). Three
+  filters that spread the step inside droq_bias were tried and not kept
+  (doc/failures.rst, 2.3).
 - first_power_up. An enable within about 31 ms of the first power-up does
   not settle in 6 us while the electrodes charge (section 2). No row holds
   it yet.
-- detector_error_mismatch. The detector reading spans -3.15 % to 7.20 % at
-  three sigma over the 30-sample run, against 5 %. The hold paths read 3.2 %
-  to 4.2 % sigma each, against the 2 % that each needs.
 - crossings_slow_cold_passives_low. In make crossings at ss, 1.62 V, -20 C
-  with low resistors and MIM, the frequency is 1.679 MHz and THD is
-  -30.1 dBc (doc/crossings.rst).
-- crossings_detector. In make crossings the detector reading is 6.10 % and
-  5.37 % off at 85 C, 1.62 V with high resistors (doc/crossings.rst).
+  with low resistors and MIM, the frequency is 1.680 MHz and THD is
+  -29.9 dBc (wakeup bench on commit 7df3fd2, drawn core extracted,
+  doc/crossings.rst). No sign-off corner reaches this crossing.
 
 ## 6. Getting started
 
