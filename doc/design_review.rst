@@ -89,8 +89,8 @@ budget. All figures are from the schematic.
        boost; the boost is tapered over the amplitude range from about a third
        of the target up to the target.
      - agc_step row; peak envelope printed by wakeup
-     - Open: peak envelope 21.3 uA, 21.7 uA, 21.2 uA, but the agc_step row
-       reads 11 %, 48 % and 66 % (pending).
+     - Closed for the row: agc_overshoot 3.8 %, 26.6 % and 4.5 % (CI run on
+       a1b87de). The step-phase dependence is open (C3).
    * - R9
      - H
      - A gated iref path lets the bench source push the pin into a junction.
@@ -103,8 +103,8 @@ budget. All figures are from the schematic.
      - Peak holds reset in power-down; vr held by a 4.8 Mohm divider; z
        clamped to vr.
      - powerdown row; rewake bench
-     - Closed: 0.456 uA at fast_hot; second wake-up 4.24 us, 5.87 us,
-       4.11 us.
+     - Closed: 0.456 uA at fast_hot; second wake-up 2.68 us, 1.31 us and
+       3.66 us at typical, slow_cold and fast_hot (CI run on a1b87de).
    * - R11
      - M
      - A clipped or still-moving envelope reports a false wake-up.
@@ -175,7 +175,7 @@ Each was run on the shortest bench that shows it.
        for a step up and a step down. The boost is latched off once the
        target is first reached, and the vr replica is fed through a 2.6 us
        filter so that the iref step does not kick the oscillation.
-     - Met at the bench's step time: 3.3 %, 22.6 % and 3.9 % (agc_step, drawn core extracted). The figure depends on the phase of the step, up to 36.8 % at slow_cold (row agc_overshoot_phase, pending).
+     - Met at the bench's step time: 3.8 %, 26.6 % and 4.5 % (CI run on a1b87de, drawn core extracted). The figure depends on the phase of the step, up to 40.9 % at slow_cold (row agc_overshoot_phase, pending).
    * - 5
      - The frequency holds only because the corners pair temperature with the
        capacitor corner.
@@ -217,7 +217,7 @@ budget.
      - Whole-unit 1:1 hold copies, no nf ratios.
      - detector_error_mismatch row, 30 samples; amplitude_i_mismatch and
        amplitude_q_mismatch rows
-     - Open: the amplitude rows are met under mismatch (18.18 to 21.23 uA), but detector_error_mismatch spans -3.15 to 7.20 % and each hold path reads 3.2 to 4.2 % sigma (pending).
+     - Closed: with the hold copies resized for area (failures 5.8), detector_error_mismatch spans -1.32 to 3.72 % and the amplitude rows 17.8 to 20.5 uA under mismatch (CI run on a1b87de).
    * - C3
      - H
      - The amplitude loop overshot 48 % at slow_cold and 66 % at fast_hot
@@ -226,7 +226,7 @@ budget.
      - Zero below crossover, boost latched off at the target, preset at
        balance, vr replica fed through a filter.
      - agc_overshoot and agc_loop_margin rows at every corner
-     - Closed for the rows: agc_overshoot 3.3, 22.6 and 3.9 %, agc_loop_margin 47.9 to 49.5 deg, and the crossing wake-ups 2.47 to 3.73 us with the preset tracked to the balance (failures 2.4). The step-phase dependence stays open (row agc_overshoot_phase, pending).
+     - Closed for the rows: agc_overshoot 3.8, 26.6 and 4.5 %, agc_loop_margin 49.4 to 51.6 deg, and wakeup_crossings 2.50 to 4.05 us with the preset tracked to the balance (failures 2.4), all from the CI run on a1b87de. The step-phase dependence stays open (row agc_overshoot_phase, pending).
    * - C4
      - H
      - With I_F flat in temperature the frequency left 1.70 to 2.30 MHz at
@@ -235,14 +235,14 @@ budget.
        its start-up and its loop margin shown by rows.
      - gm_temperature, slope_startup, slope_loop_margin, frequency_crossings,
        wakeup_crossings and amplitude crossing rows
-     - Closed: gm_temperature 1.19 %, slope_loop_margin 83.4 deg worst, slope_startup within 0.02 % with the slope cell parked at vdd (failures 4.15), frequency_crossings met, wakeup_crossings met with the preset tracked to the balance (failures 2.4).
+     - Closed: gm_temperature 1.20 %, slope_loop_margin 83.4 deg worst (CI run on a1b87de), slope_startup within 0.02 % with the slope cell parked at vdd (failures 4.15), frequency_crossings met, wakeup_crossings met with the preset tracked to the balance (failures 2.4).
    * - C5
      - H
      - A supply ramp with en already high did not settle.
      - A supply-good detector holds run low until vdd is high enough for the
        core, so every hold, clamp and preset restarts as at an enable edge.
      - powerup_wakeup, reenable_wakeup and short_enable_wakeup rows
-     - Closed: powerup_wakeup 5.17 us at typical, 3.28 us at slow_cold and 1.37 us at fast_hot, and bias_startup -1.00 % to 0.70 %, with the feed cascode biased off vr (failures 4.14 to 4.16); reenable_wakeup and short_enable_wakeup met.
+     - Closed: powerup_wakeup 5.89 us at typical, 5.42 us at slow_cold and 1.56 us at fast_hot, and bias_startup -0.72 % to 0.79 %, with the feed cascode biased off vr and the longer ready delay (failures 4.14 to 4.17); reenable_wakeup and short_enable_wakeup met, all from the CI run on a1b87de.
    * - C6
      - M
      - The loss-pair tail at slow_cold had less than its Vdsat across it.
@@ -303,13 +303,14 @@ the changed plan gave the cases below.
      - The wake-up budget must carry the growth term gm sin(phi) of the
        path phases at every corner.
      - wakeup and wakeup_crossings rows
-     - Closed: wakeup 2.85 to 3.40 us and wakeup_crossings 2.47 to 3.73 us.
+     - Closed: wakeup 2.83 to 3.82 us and wakeup_crossings 2.50 to 4.05 us
+       (CI run on a1b87de).
    * - D4
      - M
      - The planned slope of I_F (0.42 %/K) had to hold gm within 2 % over
        temperature.
      - gm_temperature row
-     - Closed: 1.27 %.
+     - Closed: 1.20 % (CI run on a1b87de).
    * - D5
      - M
      - The current subtracted in the slope cell must come from the same
@@ -320,13 +321,13 @@ the changed plan gave the cases below.
      - M
      - The spread of the hold droop moves the detector reading.
      - detector_error and detector_error_mismatch rows
-     - Open: detector_error met (3.75 % worst), detector_error_mismatch missed (pending).
+     - Closed: detector_error 1.85 % worst and detector_error_mismatch -1.32 to 3.72 % (CI run on a1b87de).
    * - D7
      - M
      - The third harmonic rises at cold, where the swing is largest against
        the headroom.
      - thd_i and thd_q rows
-     - Closed at the corners: -35.5 dBc at slow_cold. At the crossing slow_cold_passives_low THD is -30.1 dBc (pending).
+     - Closed at the corners: -35.2 dBc worst at slow_cold (CI run on a1b87de). At the crossing slow_cold_passives_low THD is -29.9 dBc (pending).
    * - D8
      - M
      - The output offset current through the output resistor moves the

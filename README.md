@@ -55,9 +55,9 @@ The table gives each pin of the droq subcircuit with what it needs.
 
 | Pin | Direction | Level | Needs |
 |---|---|---|---|
-| vdd | supply | 1.62 V to 1.98 V | about 464 uA settled at typical; a ramp from 0 V with en high restarts as an enable edge once a supply-good detector trips (about 1.56 V at ss and -20 C) |
+| vdd | supply | 1.62 V to 1.98 V | about 470 uA settled at typical (CI run on a1b87de); a ramp from 0 V with en high restarts as an enable edge once a supply-good detector trips (about 1.56 V at ss and -20 C) |
 | vss | supply | 0 V | substrate and ground |
-| en | input | CMOS, vss or vdd | high runs, low powers down; ready rises 0.39 us to 0.72 us after the rising edge (bias_block in make crossings) |
+| en | input | CMOS, vss or vdd | high runs, low powers down; ready rises about 0.1 us later than the 0.39 us to 0.72 us after the rising edge that make crossings measured before the ready capacitor grew to 0.59 pF (bias_block, doc/failures.rst 4.17), and 0.75 us to 0.80 us after the supply-good trip in the powerup bench (CI run on a1b87de) |
 | boost_dis | input | CMOS, vss or vdd | low for normal use; high removes the boost for the unboosted comparison |
 | iref | input | 0.63 V to 0.70 V at 10 uA (powerdown bench at the three corners, schematic) | 10 uA sunk into an NMOS diode that is never gated, so the pin never floats up into a junction; the source must drive it before vdd is up and hold it in power-down |
 | iout_i | output | DC at vo, near vr (1.12 V to 1.30 V over the crossings) | in-phase current, 20 uA peak |
@@ -103,99 +103,76 @@ place of spice/droq_core.spice.
 
 ## 4. Results
 
-The figures below come from one `signoff run signoff/droq.toml` on commit
-9c2307c, and the CI run on 5408e42 printed the same figures, with the drawn core
-extracted from build/layout/droq_core.gds and the bias, detector and AGC
-schematic with estimated wire loads. Each figure is the worst over the
-corners or samples that the row runs, with the range over them. The
-mismatch rows use 30 fixed-seed samples at typical, and the crossing rows
-run each corner at -20 C and 85 C and at 1.62 V and 1.98 V.
+The figures below come from the CI run on commit a1b87de (.ci/run on a
+clean clone, `signoff run signoff/droq.toml`), with the drawn core extracted
+from build/layout/droq_core.gds and the bias, detector and AGC schematic
+with estimated wire loads. Each figure is the worst over the corners or
+samples that the row runs, with the range over them. The mismatch rows use
+30 fixed-seed samples at typical, the crossing rows run each corner at
+-20 C and 85 C and at 1.62 V and 1.98 V, and agc_overshoot_phase moves the
+reference step 0.15 us, 0.30 us and 0.45 us later at each corner. Rows
+marked pending stand in signoff/pending (section 5).
 
 | Row | Limit | Worst figure | Range | State |
 |---|---|---|---|---|
-| wakeup | at most 6 us | 5.40 us at slow_cold | 2.31 to 5.40 us | met |
-| phase_error | at most 2 deg | 0.20 deg at fast_hot | 0.15 to 0.20 deg | met |
-| phase_error_mismatch | within 3 deg | -0.62 deg | -0.62 to 0.21 deg | met |
-| amplitude_i | 17 to 23 uA | 19.40 uA at fast_hot | 19.40 to 19.47 uA | met |
-| amplitude_q | 17 to 23 uA | 19.50 uA at typical | 19.50 to 19.54 uA | met |
-| thd_i | at most -34 dBc | -36.1 dBc at slow_cold | -43.7 to -36.1 dBc | met |
-| thd_q | at most -34 dBc | -35.5 dBc at slow_cold | -44.2 to -35.5 dBc | met |
-| supply_current | at most 500 uA at typical | 454 uA | | met |
-| powerdown_current | at most 1 uA at fast_hot | 0.456 uA | | met |
-| frequency_typical | 1.94 to 2.06 MHz at typical | 1.997 MHz | | met |
-| frequency | 1.70 to 2.30 MHz | 2.288 MHz at fast_hot | 1.714 to 2.288 MHz | met |
-| frequency_spread (stretch) | 1.88 to 2.12 MHz | 2.288 MHz at fast_hot | 1.714 to 2.288 MHz | missed, gates nothing |
+| wakeup | at most 6 us | 3.82 us at fast_hot | 2.83 to 3.82 us | met |
+| phase_error | at most 2 deg | 0.170 deg at fast_hot | 0.116 to 0.170 deg | met |
+| phase_error_mismatch | -3 to 3 deg | -0.588 deg at typical, 3sigma of 30 samples | -0.588 to 0.311 deg | met |
+| amplitude_i | 17 to 23 uA | 18.8 uA at fast_hot | 18.8 to 19.3 uA | met |
+| amplitude_q | 17 to 23 uA | 18.9 uA at fast_hot | 18.9 to 19.4 uA | met |
+| thd_i | at most -34 dBc | -35.7 dBc at slow_cold | -43.5 to -35.7 dBc | met |
+| thd_q | at most -34 dBc | -35.2 dBc at slow_cold | -44.4 to -35.2 dBc | met |
+| supply_current | at most 500 uA at typical | 470 uA at typical | | met |
+| powerdown_current | at most 1 uA at fast_hot | 0.456 uA at fast_hot | | met |
+| frequency_typical | 1.94 to 2.06 MHz at typical | 1.994 MHz at typical | | met |
+| frequency | 1.7 to 2.3 MHz | 1.72 MHz at slow_cold | 1.72 to 2.28 MHz | met |
+| frequency_spread (stretch) | 1.88 to 2.12 MHz | 1.72 MHz at slow_cold | 1.72 to 2.28 MHz | missed, gates nothing |
 | input_loop_margin | at least 45 deg | 54.1 deg at slow_cold | 54.1 to 80.5 deg | met |
-| agc_overshoot | at most 30 % | 21.3 % at slow_cold | 3.3 to 21.3 % | met |
-| agc_loop_margin | at least 45 deg | 49.0 deg at slow_cold | 49.0 to 50.2 deg | met |
-| agc_offset | at most 10 mV sigma | 4.04 mV | | met |
-| rewake | at most 6 us | 5.07 us at slow_cold | 1.31 to 5.07 us | met |
-| reenable_wakeup | at most 6 us | 1.45 us at fast_hot | 0.99 to 1.45 us | met |
-| short_enable_wakeup | at most 6 us | 5.30 us at slow_cold | 2.25 to 5.30 us | met |
-| powerup_wakeup | at most 6 us | 6.36 us at typical | 3.22 to 6.36 us | missed |
-| detector_error | within 5 % | 3.75 % at fast_hot | 2.87 to 3.75 % | met |
-| detector_error_mismatch | within 5 % | 7.20 % | -3.15 to 7.20 % | missed (pending) |
-| amplitude_i_mismatch | 17 to 23 uA | 18.18 uA | 18.18 to 21.05 uA | met |
-| amplitude_q_mismatch | 17 to 23 uA | 18.23 uA | 18.23 to 21.23 uA | met |
-| wakeup_mismatch | at most 6 us | 4.69 us | | met |
+| agc_overshoot | at most 30 % | 26.6 % at slow_cold | 3.80 to 26.6 % | met |
+| model_frequency | at most 3 % | not built | | pending |
+| dac_logic_bench | at most 0 failures | not built | | pending |
+| dac_reset | at most 0 outputs | not built | | pending |
+| dac_route | at most 0 violations | not built | | pending |
+| dac_slack_slow | at least 0 ns | not built | | pending |
+| dac_slack_fast | at least 0 ns | not built | | pending |
+| rewake | at most 6 us | 3.66 us at fast_hot | 1.31 to 3.66 us | met |
+| detector_error | -5 to 5 % | 1.85 % at fast_hot | 1.41 to 1.85 % | met |
 | output_headroom | at least 0 mV | 200 mV at slow_cold | 200 to 451 mV | met |
-| output_headroom_mismatch | at least 0 mV | 186 mV | | met |
-| frequency_crossings | 1.70 to 2.30 MHz | 2.288 MHz | 1.714 to 2.288 MHz | met |
-| wakeup_crossings | at most 6 us | 8.35 us at slow_cold, 85 C, 1.62 V | 1.80 to 8.35 us | missed (pending) |
-| amplitude_i_crossings | 17 to 23 uA | 19.14 uA | 19.14 to 20.15 uA | met |
-| amplitude_q_crossings | 17 to 23 uA | 19.27 uA | 19.27 to 20.22 uA | met |
-| gm_temperature | at most 2 % | 1.27 % at typical | | met |
+| output_headroom_mismatch | at least 0 mV | 186 mV at typical, 3sigma of 30 samples | 186 to 430 mV | met |
+| frequency_crossings | 1.7 to 2.3 MHz | 1.72 MHz at slow_cold temp=-20 vdd=1.62 | 1.72 to 2.28 MHz | met |
+| wakeup_crossings | at most 6 us | 4.05 us at slow_cold temp=85 vdd=1.98 | 2.50 to 4.05 us | met |
+| amplitude_i_crossings | 17 to 23 uA | 18.8 uA at fast_hot temp=85 vdd=1.98 | 18.8 to 19.6 uA | met |
+| amplitude_q_crossings | 17 to 23 uA | 18.9 uA at fast_hot temp=85 vdd=1.98 | 18.9 to 19.6 uA | met |
+| detector_error_crossings | -5 to 5 % | 2.77 % at fast_hot temp=85 vdd=1.62 | 1.28 to 2.77 % | met |
+| gm_temperature | at most 2 % at typical | 1.20 % at typical | | met |
 | slope_loop_margin | at least 45 deg | 83.4 deg at fast_hot | 83.4 to 84.8 deg | met |
-| bias_startup | within 3 % | -99.8 % at slow_cold | -99.8 to -0.2 % | missed |
-| slope_startup | within 3 % | -73.5 % at slow_cold | -73.5 to -0.03 % | missed |
-| if_mismatch | at most 2 % sigma/mean | 1.64 % | | met |
+| bias_startup | -3 to 3 % | 0.786 % at typical | -0.717 to 0.786 % | met |
+| slope_startup | -3 to 3 % | 0.015 % at typical | 0.000 to 0.015 % | met |
+| if_mismatch | at most 2 % sigma/mean | 1.3 % at typical, sigma/mean of 30 samples | | met |
+| powerup_wakeup | at most 6 us | 5.89 us at typical | 1.56 to 5.89 us | met |
+| reenable_wakeup | at most 6 us | 3.76 us at fast_hot | 1.41 to 3.76 us | met |
+| short_enable_wakeup | at most 6 us | 3.76 us at fast_hot | 2.77 to 3.76 us | met |
+| agc_overshoot_phase | at most 30 % | 40.9 % at slow_cold step_at=10.45u | 3.81 to 40.9 % | missed (pending) |
+| agc_loop_margin | at least 45 deg | 49.4 deg at slow_cold | 49.4 to 51.6 deg | met |
+| detector_error_mismatch | -5 to 5 % | 3.72 % at typical, 3sigma of 30 samples | -1.32 to 3.72 % | met |
+| amplitude_i_mismatch | 17 to 23 uA | 17.8 uA at typical, 3sigma of 30 samples | 17.8 to 20.4 uA | met |
+| amplitude_q_mismatch | 17 to 23 uA | 18.0 uA at typical, 3sigma of 30 samples | 18.0 to 20.5 uA | met |
+| wakeup_mismatch | at most 6 us | 4.75 us at typical, 3sigma of 30 samples | 1.48 to 4.75 us | met |
+| agc_offset | at most 10 mV sigma | 4.71 mV at typical, sigma of 30 samples | | met |
 
-The AGC preset now follows the balance of I_C (doc/failures.rst, 2.4). On
-that commit the rows below were run again with `signoff sim`, one bench at
-one corner at a time, with the drawn core extracted and the other blocks
-schematic. The other rows of the table above were not run again on it, and
-the powerup bench was not run.
+The drawn core signs off on its own in signoff/droq_core.toml in the same
+CI run, with zero DRC errors, an LVS match, core_phase_error 0.40 deg to
+0.43 deg at the three corners, and an area of 88,697 um2. The last line of
+that run is SIGNOFF PASS. The run of signoff/droq.toml ends in SIGNOFF
+OPEN, because every row that it misses is on the pending list.
 
-| Row | Limit | Worst figure | Range | State |
-|---|---|---|---|---|
-| wakeup | at most 6 us | 3.40 us at fast_hot | 2.85 to 3.40 us | met |
-| phase_error | at most 2 deg | 0.20 deg at fast_hot | 0.15 to 0.20 deg | met |
-| amplitude_i | 17 to 23 uA | 19.38 uA at fast_hot | 19.38 to 19.46 uA | met |
-| amplitude_q | 17 to 23 uA | 19.48 uA at typical | 19.48 to 19.53 uA | met |
-| thd_i | at most -34 dBc | -36.0 dBc at slow_cold | -43.7 to -36.0 dBc | met |
-| thd_q | at most -34 dBc | -35.4 dBc at slow_cold | -44.2 to -35.4 dBc | met |
-| supply_current | at most 500 uA at typical | 464 uA | | met |
-| powerdown_current | at most 1 uA at fast_hot | 0.456 uA | | met |
-| frequency_typical | 1.94 to 2.06 MHz at typical | 1.997 MHz | | met |
-| frequency | 1.70 to 2.30 MHz | 2.288 MHz at fast_hot | 1.714 to 2.288 MHz | met |
-| agc_overshoot | at most 30 % | 22.6 % at slow_cold | 3.3 to 22.6 % | met |
-| agc_loop_margin | at least 45 deg | 47.9 deg at slow_cold | 47.9 to 49.5 deg | met |
-| agc_offset | at most 10 mV sigma | 4.71 mV | | met |
-| rewake | at most 6 us | 3.46 us at fast_hot | 2.68 to 3.46 us | met |
-| reenable_wakeup | at most 6 us | 3.54 us at fast_hot | 1.93 to 3.54 us | met |
-| short_enable_wakeup | at most 6 us | 3.34 us at fast_hot | 2.78 to 3.34 us | met |
-| detector_error | within 5 % | 3.75 % at fast_hot | 2.87 to 3.75 % | met |
-| phase_error_mismatch | within 3 deg | -0.63 deg | -0.63 to 0.28 deg | met |
-| amplitude_i_mismatch | 17 to 23 uA | 17.74 uA | 17.74 to 21.00 uA | met |
-| amplitude_q_mismatch | 17 to 23 uA | 17.95 uA | 17.95 to 20.91 uA | met |
-| wakeup_mismatch | at most 6 us | 4.24 us | | met |
-| frequency_crossings | 1.70 to 2.30 MHz | 2.288 MHz | 1.714 to 2.288 MHz | met |
-| wakeup_crossings | at most 6 us | 3.73 us at slow_cold, 85 C, 1.98 V | 2.47 to 3.73 us | met |
-| amplitude_i_crossings | 17 to 23 uA | 19.12 uA | 19.12 to 20.16 uA | met |
-| amplitude_q_crossings | 17 to 23 uA | 19.26 uA | 19.26 to 20.23 uA | met |
-| slope_loop_margin | at least 45 deg | 83.4 deg at fast_hot | 83.4 to 84.8 deg | met |
-
-The drawn core signs off on its own in signoff/droq_core.toml with zero DRC
-errors, an LVS match and core_phase_error met at the three corners, with an
-area of 88,697 um2.
-
-Three rows that were met before are missed in this state. bias_startup,
-slope_startup and powerup_wakeup fail because the 20 pF filter capacitor of
-the output return node vo loads vr during a supply ramp. vr is still near
-0.67 V when ready rises at slow_cold, and I_F collapses for about 2 us
-(doc/failures.rst, 4.14). They are not on the pending list, because a row
-that was met must fail CI when it is missed, and CI fails on them until the
-start-up is mended.
+Two wake-up rows hold with little margin. powerup_wakeup reads 5.89 us at
+typical and 5.42 us at slow_cold. In that bench the clamps open while vdd
+is still ramping, and the envelope overshoots after the boost and rings
+below the target before it settles (doc/failures.rst, 4.16 and 4.17). The
+wake-up at slow_cold rings the same way on a settled supply, so its figure
+moved between 2.8 us and 5.0 us with small changes of the bias during this
+work (doc/failures.rst, 2.3).
 
 ## 5. Open items
 
@@ -210,8 +187,8 @@ sign-off from a release.
   dac_route, dac_slack_slow and dac_slack_fast have no bench.
 - agc_overshoot_phase. The agc_overshoot row is met at the bench's own step
   time, but at slow_cold the same iref step moved 0.15 us, 0.30 us and
-  0.45 us later reads 22.2 %, 34.6 % and 36.8 % against 30 % (agc_step
-  bench on commit 7df3fd2, drawn core extracted). Three
+  0.45 us later reads 26.4 %, 39.1 % and 40.9 % against 30 % (CI run on
+  commit a1b87de, drawn core extracted). Three
   filters that spread the step inside droq_bias were tried and not kept
   (doc/failures.rst, 2.3).
 - first_power_up. An enable within about 31 ms of the first power-up does
@@ -239,9 +216,9 @@ configuration in signoff/):
     make test
 
 Both commands install the Python packages in requirements.txt first.
-A whole CI run (.ci/run, which calls `make test`) took 43 min 41 s of wall
-time and about 11,500 s of CPU on 8 cores shared with other runs, most of it
-in the 30-sample runs and the crossing rows of the wakeup bench.
+A whole CI run (.ci/run, which calls `make test`) on commit a1b87de took
+24 min 28 s of wall time and 10,839 s of CPU (user and system) on 8 cores,
+most of it in the 30-sample runs and the crossing rows of the wakeup bench.
 
 ## 7. Design runs outside CI
 
