@@ -188,9 +188,8 @@ sign-off from a release.
 - agc_overshoot_phase. The agc_overshoot row is met at the bench's own step
   time, but at slow_cold the same iref step moved 0.15 us, 0.30 us and
   0.45 us later reads 26.4 %, 39.1 % and 40.9 % against 30 % (CI run on
-  commit a1b87de, drawn core extracted). Three
-  filters that spread the step inside droq_bias were tried and not kept
-  (doc/failures.rst, 2.3).
+  commit a1b87de, drawn core extracted). Three filters that spread the
+  step inside droq_bias were tried and not kept (doc/failures.rst, 2.3).
 - first_power_up. An enable within about 31 ms of the first power-up does
   not settle in 6 us while the electrodes charge (section 2). No row holds
   it yet.
