@@ -11,7 +11,7 @@ DROQ AGC step bench
 
 Vdd        vdd      0        {vdd}
 
-* Step time, moved by the phase rows over half a period
+* Step time, moved by the phase rows across most of a period
 .param step_at=10u
 
 * 10 uA reference with its 10 Mohm, stepped to 10.5 uA for 6 us

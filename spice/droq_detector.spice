@@ -444,7 +444,8 @@ XONQ   iref2 hnq   vss   vss sky130_fd_pr__nfet_01v8 W=4    L=8    ad=1.16  as=1
 * stays at its preset. With the trim below, the extra sinks on the line trip
 * the latch when the holds read 9.2 uA. Each hold sees its phase once a
 * cycle, so during the boosted growth (about 0.09 omega0) the holds lag the
-* amplitude by about 45 %, and the latch sets a little below the target.
+* amplitude, and in the wakeup bench at typical the latch set with the
+* envelope near 22 uA, just past the target.
 XPRE   iref2 pdb   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26     $ line high in power-down
 XTS1   tsd   ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58     $ 8.75 uA with XTS2 to XTS5, until the latch
 XTS2   tsd   ibd   vss   vss sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
