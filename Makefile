@@ -8,6 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all deps sim test pytest signoff unboosted crossings first-power-up margins preset layout plot-layout clean
+.PHONY: dac-logic dac-flow
 
 all: test
 
@@ -54,6 +55,16 @@ layout:
 plot-layout: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/droq_core.gds \
 		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/droq_core_layout.png
+
+# ----------------------------------------------------------------------------
+# Frequency DAC code register
+# ----------------------------------------------------------------------------
+
+dac-logic:
+	bash scripts/dac_logic.sh
+
+dac-flow:
+	bash scripts/dac_flow.sh
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
