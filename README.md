@@ -247,3 +247,23 @@ The table lists the folders.
 | runs/ | design runs outside CI |
 | scripts/ | the layout picture |
 | doc/ | block interfaces, the plan review, the design failures and the crossing runs |
+
+## 9. Frequency DAC code register
+
+The frequency DAC's code register (rtl/droq_dac_code.sv) holds the 3-bit
+code on the pins code2, code1 and code0 for an SoC bus, and resets to code 4
+(10 uA of I_F, 2.0 MHz). doc/dac_logic.rst gives its ports, timing,
+testbench and layout results. Its two sign-off benches run outside ngspice
+and need Icarus Verilog (iverilog and vvp), and the stock OpenROAD flow in
+$FLOW_HOME with yosys and openroad on the PATH.
+
+| Target | Run |
+|---|---|
+| make dac-logic | the Icarus bench around the DAC model, with the reset test (bench dac_logic) |
+| make dac-flow | the stock flow on sky130hd and the slack at its slow and fast Liberty corners (bench dac_flow), about 1.5 min |
+
+On commit 85f5634 (`signoff sim` of each bench) the bench gave 0 failures
+and 0 unknown outputs, and the routed register gave 0 route violations and a
+worst slack of 0.5699 ns at the slow corner and 0.1695 ns at the fast one.
+The folders rtl/, benches/dac/ and flow/dac_code/ hold the register, its
+bench and the flow's settings.
