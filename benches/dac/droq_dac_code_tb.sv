@@ -126,7 +126,13 @@ module droq_dac_code_tb;
     // Sequence
     // ------------------------------------------------------------------------
 
-    logic [2:0] order [8] = '{3'd3, 3'd0, 3'd7, 3'd5, 3'd1, 3'd6, 3'd2, 3'd4};
+    // codes in the order of the single loads, first code in the top bits
+    localparam logic [23:0] LOAD_ORDER = {3'd3, 3'd0, 3'd7, 3'd5,
+                                          3'd1, 3'd6, 3'd2, 3'd4};
+
+    function automatic logic [2:0] load_code(input int index);
+        return LOAD_ORDER[3 * (7 - index) +: 3];
+    endfunction
 
     initial begin
 
@@ -162,10 +168,10 @@ module droq_dac_code_tb;
             cycle(1'b0, value[2:0], "data without strobe");
 
         // single loads of every code, each held against moving data
-        foreach (order[i]) begin
-            cycle(1'b1, order[i], "single load");
-            cycle(1'b0, ~order[i], "hold after load");
-            cycle(1'b0, order[i] ^ 3'b010, "hold after load");
+        for (int i = 0; i < 8; i++) begin
+            cycle(1'b1, load_code(i), "single load");
+            cycle(1'b0, ~load_code(i), "hold after load");
+            cycle(1'b0, load_code(i) ^ 3'b010, "hold after load");
         end
 
         // strobes with the data unchanged
