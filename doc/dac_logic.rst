@@ -178,7 +178,8 @@ Icarus (iverilog -g2012) and fails when the compile or the run fails or
 either count is missing. It is the command of the sign-off bench dac_logic.
 
 The results below come from `signoff sim signoff/droq.toml dac_logic` on
-commit 85f5634, a simulation of the RTL.
+commit 69763cd, a simulation of the RTL with Icarus 13. The same bench run by
+hand with Icarus 12 gave the same counts.
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +199,7 @@ commit 85f5634, a simulation of the RTL.
 
 The planted fault tests/faults/dac_reset_synchronous.patch writes the reset
 as a synchronous one. The register then stays unknown until the first edge
-in reset. On commit 85f5634 the fault check of signoff, run from a
+in reset. On commit 69763cd the fault check of signoff, run from a
 configuration in build/ that holds only the dac_logic bench and this fault,
 reported it caught by dac_reset with 3 unknown outputs. A run of the bench
 by hand on the same change gave failures = 2 and unknown_outputs = 3. The
@@ -253,7 +254,8 @@ Liberty of the wrong corner, or an endpoint left unconstrained fails the
 bench.
 
 The results below come from `signoff sim signoff/droq.toml dac_flow` on
-commit 85f5634, on the routed and extracted layout.
+commit 85f5634, on the routed and extracted layout. The register, the flow
+settings and the scripts are unchanged since that commit.
 
 .. list-table::
    :header-rows: 1

@@ -262,8 +262,9 @@ $FLOW_HOME with yosys and openroad on the PATH.
 | make dac-logic | the Icarus bench around the DAC model, with the reset test (bench dac_logic) |
 | make dac-flow | the stock flow on sky130hd and the slack at its slow and fast Liberty corners (bench dac_flow), about 1.5 min |
 
-On commit 85f5634 (`signoff sim` of each bench) the bench gave 0 failures
-and 0 unknown outputs, and the routed register gave 0 route violations and a
-worst slack of 0.5699 ns at the slow corner and 0.1695 ns at the fast one.
+In `signoff sim` of each bench the testbench gave 0 failures and 0 unknown
+outputs (commit 69763cd), and the routed register gave 0 route violations and
+a worst slack of 0.5699 ns at the slow corner and 0.1695 ns at the fast one
+(commit 85f5634, whose register and flow files are unchanged since).
 The folders rtl/, benches/dac/ and flow/dac_code/ hold the register, its
 bench and the flow's settings.
