@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim test pytest signoff unboosted crossings first-power-up margins preset layout plot-layout clean
+.PHONY: all deps sim test pytest signoff unboosted crossings first-power-up margins preset records layout model plot-layout clean
 
 all: test
 
@@ -40,6 +40,21 @@ preset: deps
 	signoff sim runs/agc_preset.toml agc_preset --samples 0 --at temp=-20,85 --at vdd=1.62,1.98 -j 2 --out build/agc_preset/crossings
 	signoff sim runs/agc_preset.toml agc_preset --corner typical --samples 30 -j 2 --out build/agc_preset/mismatch
 
+# model records at the three corners, written to build/records
+records: deps layout model
+	signoff sim runs/records.toml records --samples 0 -j 1 --out build/records/runs
+
+# ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+
+# compiled on every call, so a sign-off never runs a stale model
+model:
+	mkdir -p build/model
+	openvaf models/droq.va -o build/model/droq.osdi > build/model/openvaf.log 2>&1 \
+		|| { cat build/model/openvaf.log; exit 1; }
+	@test -s build/model/droq.osdi
+
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
@@ -64,7 +79,7 @@ test: deps pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@for config in $(RUNS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
