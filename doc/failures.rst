@@ -477,3 +477,48 @@ extracted core.
    agc_step figure at slow_cold fell from 72 % to 56 % once the harmonics
    were fitted beside the fundamental. The core post script keeps its
    one-period stride.
+
+7. Model
+--------
+
+7.1 Main pair sweep in gmin stepping
+   The core bench first swept the driven z node from -150 mV to +150 mV in
+   31 points to fit the main pair's law. Newton failed at most points and
+   each fell back to gmin stepping, so the sweep alone took 47 s of a 56 s
+   run at typical. The law is now fitted through three points at the
+   settled swing of 80 mV, whose describing function at that swing is
+   within 0.1 % of the full sweep's, and the core bench takes about 10 s.
+
+7.2 Two-point linear AC analysis
+   ``ac lin 2 10k 2meg`` in ngspice-45 returns one point only, so the
+   reference-frequency values were missing. The benches use ``ac lin 3``
+   and read the first and the last point.
+
+7.3 Condition pair taken as weak inversion
+   With gC taken as I_C / v_c and v_c from the AC slope of gC against I_C,
+   the z node's conductance left for g_p came out near -2 uS at typical
+   (worked by hand from the printed values of the first core bench run),
+   because the condition pair runs in moderate inversion (gm/Id near 22 at
+   0.76 uA). gC is now taken from the extracted device's gm at the preset
+   and follows I_C to a power (0.86) set by the slope, which leaves g_p at
+   +0.52 uS.
+
+7.4 Loss pair limited at its tail
+   With the loss pair's tanh limited at its tail current (4.7 uA at
+   typical), the model's loss fell too fast with amplitude, its envelope
+   came down from the boost peak at about half the transistors' rate, and
+   its wake-up read 3.50 us against 2.93 us. The limit is now fitted to the
+   z node's own DC current at 80 mV (6.2 uA), and the wake-up reads
+   3.00 us.
+
+7.5 Boost read after the latch from single samples
+   Read point by point, the boost current into the idle ibc line of the
+   detector bench alternated between +0.18 uA and -0.18 uA after the latch,
+   a trapezoidal ringing on a node with almost no load. Its mean over 1 us
+   is 0.3 nA. The bench judges the boost off from that mean.
+
+7.6 AGC gain with the OTA offset left out
+   The integral gain taken from the +5 mV and -5 mV ramps alone read
+   1.15 A/s/V and 3.57 A/s/V at typical. The OTA's input offset (2.7 mV)
+   shifts both, so the gain and the offset are now fitted together through
+   the ramps at 0 and +/-5 mV (2.36 A/s/V).

@@ -129,7 +129,7 @@ marked pending stand in signoff/pending (section 5).
 | frequency_spread (stretch) | 1.88 to 2.12 MHz | 1.72 MHz at slow_cold | 1.72 to 2.28 MHz | missed, gates nothing |
 | input_loop_margin | at least 45 deg | 54.1 deg at slow_cold | 54.1 to 80.5 deg | met |
 | agc_overshoot | at most 30 % | 26.6 % at slow_cold | 3.80 to 26.6 % | met |
-| model_frequency | at most 3 % | not built | | pending |
+| model_frequency | at most 3 % | not in that CI run; 0.432 % at slow_cold in the model bench's own runs on commit 5c5bace (doc/model.rst, section 5) | 0.139 to 0.432 % | met, not yet in a CI run |
 | dac_logic_bench | at most 0 failures | not built | | pending |
 | dac_reset | at most 0 outputs | not built | | pending |
 | dac_route | at most 0 violations | not built | | pending |
@@ -179,9 +179,6 @@ work (doc/failures.rst, 2.3).
 The items below stand in signoff/pending. Each is printed by CI and keeps the
 sign-off from a release.
 
-- The Verilog-A model and its model bench (row model_frequency), with the
-  second planted circuit fault that must move a figure of the model
-  (circuit_fault_model), are not built yet.
 - The bias-current DAC for programmable frequency (frequency_dac) and its
   code register are not built yet, so the rows dac_logic_bench, dac_reset,
   dac_route, dac_slack_slow and dac_slack_fast have no bench.
@@ -200,7 +197,7 @@ sign-off from a release.
 
 ## 6. Getting started
 
-The machine needs ngspice, Magic, the `signoff` command, GNU make and
+The machine needs ngspice, Magic, OpenVAF, the `signoff` command, GNU make and
 Python 3 with pip. `signoff` is the project's sign-off tool: only a run whose
 last line is SIGNOFF PASS is signed off. The SKY130 kit is read from
 $PDK_ROOT.
@@ -227,7 +224,8 @@ The make targets below run longer records outside CI.
 |---|---|---|
 | make crossings | each block's shortest bench at slow and cold, fast and hot at 1.62 V, and passives against transistors | doc/crossings.rst |
 | make first-power-up | electrode charge after the first power-up, and wake-up against the electrode voltage | section 2 of this file |
-| make unboosted | the 40 us wake-up with boost_dis high at the three corners | run at typical only on the commit that tracks the AGC preset: 5.78 us, against 2.85 us with the boost |
+| make unboosted | the 40 us wake-up with boost_dis high at the three corners | run at typical only, on commit 5c5bace: 6.16 us, against 2.93 us with the boost (wakeup bench on commit aa74908) |
+| make records | the model's 40 us wake-up with and without the boost and its 240 us spectrum at the three corners, parameters from the block benches at each corner | build/records/, doc/model.rst, section 6 |
 | make margins | operating-point margins of the core at slow_cold | doc/design_review.rst, finding C6 |
 | make preset | the AGC preset at the crossings, and its spread over 30 fixed seeds of droq_bias and droq_agc alone | doc/failures.rst, 2.4 |
 | make plot-layout | the layout picture | doc/droq_core_layout.png |
@@ -240,10 +238,11 @@ The table lists the folders.
 |---|---|
 | spice/ | one subcircuit a block, and the top level |
 | layout/ | the Magic Tcl script that draws droq_core |
+| models/ | the Verilog-A model, compiled by make model |
 | benches/ | ngspice decks, the sign-off benches and the block benches |
-| droq/ | the measurements (frequency, phase, amplitude, THD, wake-up, overshoot) run as bench post scripts |
+| droq/ | the measurements (frequency, phase, amplitude, THD, wake-up, overshoot) run as bench post scripts, and the model bench |
 | tests/ | measurement tests on synthetic waveforms, their cases, and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | runs/ | design runs outside CI |
 | scripts/ | the layout picture |
-| doc/ | block interfaces, the plan review, the design failures and the crossing runs |
+| doc/ | block interfaces, the plan review, the model, the design failures and the crossing runs |
