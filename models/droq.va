@@ -117,7 +117,7 @@ module droq_model(vdd, vss, en, boost_dis, iref, iout_i, iout_q);
         armed = `step(V(arm_state) - 1.0, 0.02);
 
         // --------------------------------------------------------------------
-        // Detector holds
+        // States and detector reading
         // --------------------------------------------------------------------
 
         z_ii = V(z_i);
