@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim test pytest signoff unboosted crossings first-power-up margins preset records layout model plot-layout clean
+.PHONY: all deps sim test pytest signoff unboosted crossings first-power-up margins preset records datasheet layout model plot-layout clean
 .PHONY: dac-logic dac-flow
 
 all: test
@@ -44,6 +44,19 @@ preset: deps
 # model records at the three corners, written to build/records
 records: deps layout model
 	signoff sim runs/records.toml records --samples 0 -j 1 --out build/records/runs
+
+# transistor runs and model records behind the datasheet plots
+datasheet: deps layout model records
+	rm -rf build/datasheet
+	mkdir -p build/datasheet
+	git rev-parse --short HEAD > build/datasheet/commit.txt
+	ln -s ../records build/datasheet/records
+	signoff sim signoff/droq.toml wakeup --corner typical --samples 0 -j 2 --out build/datasheet/wakeup
+	signoff sim runs/unboosted.toml unboosted --corner typical --samples 0 -j 1 --out build/datasheet/unboosted
+	signoff sim signoff/droq.toml dac_sweep --corner typical --samples 0 -j 1 --out build/datasheet/dac
+	signoff sim signoff/droq.toml wakeup --samples 0 --at temp=-20,5,27,55,85 -j 4 --out build/datasheet/temperature
+	$(PYTHON) scripts/plot_datasheet.py build/datasheet doc
+	$(MAKE) plot-layout
 
 # ----------------------------------------------------------------------------
 # Verilog-A model
