@@ -434,3 +434,18 @@ ff, 85 C and 1.98 V (0.21 uV on the gate), a re-enable during the boost, a
 noise (34 uV rms), the reference present before vdd, and mismatch and
 headroom were also worked, and no fault was shown in them.
 
+
+7. Review of the frequency DAC plan
+-----------------------------------
+
+The plan's DAC, a bias-current DAC on I_F in droq_bias with a 3-bit code,
+was read by a fresh reviewer with only the specification and the changed
+plan, who worked it by hand and on five scratch runs with an ideal
+composite current. The nine
+findings covered supply current (1), THD at -20 C at the low codes (2),
+settling of I_F before ready (3), unequal drain voltages in the ratios (4),
+the level of the composite node (5), the boost and preset left on iref (6),
+the vr replica left off the code (7), register leakage (8) and a current
+named twice (9). The design fixed its ratios, pins and unit density after
+them. Each finding, its closure and the run behind it are in doc/dac.rst,
+section 4.

@@ -477,3 +477,58 @@ extracted core.
    agc_step figure at slow_cold fell from 72 % to 56 % once the harmonics
    were fitted beside the fundamental. The core post script keeps its
    one-period stride.
+
+7. Frequency DAC
+----------------
+
+Each entry below was seen on droq_bias alone, schematic, in a scratch copy
+of the bias_startup loads with an enable step on a settled supply. That
+bench is not kept in the repository.
+
+7.1 Leg cascodes in triode at slow_cold
+   The first cut cascoded the legs from an ncas bias of its own, with the
+   bank drains near 0.39 V. At slow_cold the PMOS diode sits 1.23 V below
+   vdd, so dgate was 0.38 V to 0.40 V and the leg cascodes had 20 mV to
+   30 mV of Vds. The bank and leg drains are now held near 0.26 V, which
+   leaves the leg cascodes 58 mV above Vdsat there.
+
+7.2 Bank drain tied to dgate missed at fast_hot
+   A second cut left the legs uncascoded on dgate and set ncas one cascode
+   Vgs above dgate, so the bank drain followed the legs. This matched them
+   within 2 mV at slow_cold and 6 mV at typical, but at fast_hot dgate
+   (0.85 V) rises above fsum (0.73 V), the bank cascode fell into triode
+   with 15 mV of Vds, and the bank drain sat 0.137 V below the legs. I_F at
+   code 4 read +0.65 % against the circuit before the DAC. Bank and legs
+   are now both cascoded from an ncas of its own.
+
+7.3 I_F late at ready
+   Before the DAC, I_F at slow_cold arrives 0.6 us after the enable edge,
+   when the slope cell starts, overshoots by 9 % and reads +2.4 % at
+   ready. The DAC's bank adds about 0.8 pF to fsum and its PMOS diode
+   about 1.8 pF to dgate. With dgate parked at a quarter of vdd, the diode
+   pulls dgate about 0.2 V above its level while the legs wait for the
+   composite, and I_F read +5.2 % at ready. The table gives the start-up
+   aids that were tried at slow_cold and code 4. None was kept, and the
+   finding stays open with +4.8 % at ready.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Aid
+        - I_F at ready
+        - Why not kept
+      * - dgate held at pgate and the PMOS source switched on when a sense
+          on fsum trips
+        - +6.3 % to +8.0 %
+        - switching the PMOS source kicked dgate 0.115 V up through the
+          gate-source capacitance of the diode and copies
+      * - the same hold with ncas and pcas parked at divider taps
+        - +7.4 %
+        - the same kick
+      * - a pull-down on dgate while a leg copy outruns a PMOS copy
+        - +33.7 %
+        - the pull overshot dgate to 0.25 V and lifted pcas by 0.12 V
+      * - the same pull with 2 pF from pcas to vdd
+        - +8.2 %
+        - the pull still overshot dgate, and pcas stayed 0.15 V above its
+          level for more than 1 us

@@ -335,20 +335,20 @@ XTRS64 s63   vss   vss sky130_fd_pr__res_high_po W=1 L=3.16
 * ----------------------------------------------------------------------------
 
 * The composite current on fsum sinks into a bank of thirty units, and
-* 16 + code units of the same kind sink from the PMOS diode dgate. Three
+* 16 + code units of the same kind sink from the PMOS diode on dgate. Three
 * copies against the diode's two return (16 + code) / 20 of the composite
-* into ibf, so code 4 gives today's I_F. Bank and legs share the cascode
-* gate ncas, and the PMOS diode and its copies share pcas, so the units of
-* each ratio see equal drain voltages at every corner.
+* into ibf, so code 4 passes the composite unchanged. Bank and legs share
+* the cascode gate ncas, and the PMOS diode and its copies share pcas, so
+* the units of each ratio see equal drain voltages at every corner.
 *
 * The cascodes are wide-swing. At slow_cold the PMOS diode sits 1.24 V
 * below vdd, which leaves 0.37 V for a leg and its cascode, so the bank and
-* leg drains are held near 0.26 V and the PMOS drains 0.33 V below dsup.
-* A bank drain tied to dgate instead read 0.137 V below the legs at
+* leg drains are held near 0.26 V there and the PMOS drains 0.33 V below
+* dsup. A bank drain tied to dgate instead read 0.137 V below the legs at
 * fast_hot, where dgate rises above fsum.
 
 * bank, unit W/L 1/15 at a thirtieth of the composite, the current density of
-* the core's I_F diode, so fsum stays within 17 mV of its old level
+* the core's I_F diode, so fsum stays within 13 mV of its old level
 XDBC1 fsum   ncas  bmid  vss sky130_fd_pr__nfet_01v8 W=4    L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 0.4 um a unit, weak inversion
 XDBC2 fsum   ncas  bmid  vss sky130_fd_pr__nfet_01v8 W=4    L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDBC3 fsum   ncas  bmid  vss sky130_fd_pr__nfet_01v8 W=4    L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -422,12 +422,12 @@ XDW1  dgate  bit0  sw1   vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.
 * ncas, one narrow diode at an eighth of a mirror unit. Parked at half of
 * vdd in power-down, above its level, so the diode pulls it in at enable.
 XNQ   ncas   pgate vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=4    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.6 uA
-XNA   ncas   ncas  nfoot vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 40 uA/sq, ncas 1.0 V at slow_cold
+XNA   ncas   ncas  nfoot vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 11 uA/sq, ncas 1.0 V at slow_cold
 XNS   nfoot  run   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNP   ncas   pd    dv6   vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PMOS diode of two units and three copies, the pgate unit at about half
-* its current. dgate is parked at a quarter of vdd in power-down.
+* PMOS diode of two units and three copies, the pgate unit at about two
+* thirds of its current. dgate is parked at a quarter of vdd in power-down.
 XDS   dsup   pd    vdd   vdd sky130_fd_pr__pfet_01v8 W=16   L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 7 mV at 15 uA, shared by diode and copies
 XDD1  dmid   dgate dsup  vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ L 4 for matching, as on pgate
 XDD2  dmid   dgate dsup  vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
