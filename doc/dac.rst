@@ -106,7 +106,8 @@ Every sign-off row other than the DAC's own runs at code 4.
 
 The smallest step between neighbouring codes is 2.60 %, and the code
 furthest from its nominal is code 0 at -1.08 %. Each frequency is fitted
-over the last 1.5 us of its 2.5 us segment.
+over the last 1.5 us of its code's segment, which lasts 2.5 us from code 1
+on. The run took 121.6 s of CPU at typical, with its post script.
 
 3. Results at the codes
 -----------------------
