@@ -17,17 +17,11 @@ Ren        en_src   en       1k
 Vboost     boost_src 0       0
 Rboost     boost_src boost_dis 1k
 
-* frequency code 4
-Rcode2     vdd      code2    1k
-Rcode1     0        code1    1k
-Rcode0     0        code0    1k
-
 * ----------------------------------------------------------------------------
 * Blocks, wired as in droq.spice with err opened
 * ----------------------------------------------------------------------------
 
-xbias  vdd 0 en boost_dis iref ibf ibb iref2 ibd iba ibs vr pd ready kick iout_i iout_q code2 code1 code0  droq_bias
-
+xbias  vdd 0 en boost_dis iref ibf ibb iref2 ibd iba ibs vr pd ready kick iout_i iout_q  droq_bias
 xcore  vdd 0 iout_i iout_q zd_i zd_q vr ibf ibc pd ready kick                            droq_core
 xdet   vdd 0 zd_i zd_q iref2 ibb ibd errd ibc vr pd joined                               droq_detector
 xagc   vdd 0 erra ibc iba ibs vr ready joined pd                                         droq_agc

@@ -19,11 +19,6 @@ Ren    ensrc   en   1k
 Vbd    bdsrc   0    0
 Rbd    bdsrc   boost_dis 1k
 
-* frequency code 4
-Rc2    vdd     code2 1k
-Rc1    0       code1 1k
-Rc0    0       code0 1k
-
 * joined stays low, so the replica holds I_C at the preset for the whole run
 Vjn    jnsrc   0    0
 Rjn    jnsrc   joined 1k
@@ -32,8 +27,7 @@ Rjn    jnsrc   joined 1k
 * Blocks
 * ----------------------------------------------------------------------------
 
-Xbias  vdd 0 en boost_dis iref ibf ibb iref2 ibd iba ibsb vr pd ready kick iout_i iout_q code2 code1 code0 droq_bias
-
+Xbias  vdd 0 en boost_dis iref ibf ibb iref2 ibd iba ibsb vr pd ready kick iout_i iout_q droq_bias
 Vms    ibsb    ibs  0
 Xagc   vdd 0 err ibc iba ibs vr ready joined pd droq_agc
 

@@ -24,16 +24,11 @@ Ren    ensrc   en 1k
 Vbd    bdsrc   0 PWL(0 0 7u 0 7.005u {vdd})
 Rbd    bdsrc   boost_dis 1k
 
-* frequency code 4
-Rc2    vdd     code2 1k
-Rc1    0       code1 1k
-Rc0    0       code0 1k
-
 * ----------------------------------------------------------------------------
 * Block
 * ----------------------------------------------------------------------------
 
-Xbias vdd 0 en boost_dis iref ibf ibb iref2 ibd iba ibs vr pd ready kick iout_i iout_q code2 code1 code0 droq_bias
+Xbias vdd 0 en boost_dis iref ibf ibb iref2 ibd iba ibs vr pd ready kick iout_i iout_q droq_bias
 
 * ----------------------------------------------------------------------------
 * Loads

@@ -23,12 +23,7 @@ Ren    vdd     en   1k
 Vbd    bdsrc   0    0
 Rbd    bdsrc   boost_dis 1k
 
-* frequency code 4
-Rc2    vdd     code2 1k
-Rc1    0       code1 1k
-Rc0    0       code0 1k
-
-Xbias vdd 0 en boost_dis iref ibf ibb iref2 ibd iba ibs vr pd ready kick iout_i iout_q code2 code1 code0 droq_bias
+Xbias vdd 0 en boost_dis iref ibf ibb iref2 ibd iba ibs vr pd ready kick iout_i iout_q droq_bias
 
 * ----------------------------------------------------------------------------
 * Loads

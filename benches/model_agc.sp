@@ -31,11 +31,9 @@ Eerr       err      err_step vr 0 1
 * Blocks and bench loads
 * ----------------------------------------------------------------------------
 
-* frequency code 4
-Rcode2     vdd      code2    1k
-Rcode1     0        code1    1k
-Rcode0     0        code0    1k
-Xbias      vdd 0 en boost_dis iref ibf ibb iref2 ibd iba ibs vr pd ready kick iout_i iout_q code2 code1 code0 droq_bias
+* droq_bias is placed as its ports stand before the frequency DAC. Any code
+* inputs that the DAC adds to it take the default code 4 here.
+Xbias      vdd 0 en boost_dis iref ibf ibb iref2 ibd iba ibs vr pd ready kick iout_i iout_q droq_bias
 Xagc       vdd 0 err ibc_agc iba ibs vr ready joined pd droq_agc
 Vmeter_ic  ibc_agc  ibc      0
 

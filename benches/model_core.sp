@@ -26,11 +26,9 @@ Vboost     boost_dis 0       0
 
 * I_F and vr come from droq_bias and I_C from the AGC preset, as in the
 * whole circuit. Itrim adds a known step to I_C for the condition slope.
-* frequency code 4
-Rcode2     vdd      code2    1k
-Rcode1     0        code1    1k
-Rcode0     0        code0    1k
-Xbias      vdd 0 en boost_dis iref ibf_bias ibb iref2 ibd iba_bias ibs_bias vr pd ready kick_bias iout_i iout_q code2 code1 code0 droq_bias
+* droq_bias and droq_core are placed as their ports stand before the
+* frequency DAC. Any code inputs that it adds take the default code 4 here.
+Xbias      vdd 0 en boost_dis iref ibf_bias ibb iref2 ibd iba_bias ibs_bias vr pd ready kick_bias iout_i iout_q droq_bias
 Vmeter_if  ibf_bias ibf      0
 Vmeter_ba  iba_bias iba      0
 Vmeter_bs  ibs_bias ibs      0

@@ -27,12 +27,10 @@ Rboost     boost_src boost_dis 1k
 * Device under test
 * ----------------------------------------------------------------------------
 
-* frequency code 4
-Rcode2     vdd      code2    1k
-Rcode1     0        code1    1k
-Rcode0     0        code0    1k
-
-Xdroq      vdd      0        en       boost_dis iref     iout_i   iout_q   code2    code1    code0    droq
+* Seven ports as the top level stands. When it gains code2, code1 and code0
+* at the end of its ports, this line takes code2 at vdd and code1 and code0
+* at 0, the default code 4.
+Xdroq      vdd      0        en       boost_dis iref     iout_i   iout_q   droq
 
 * ----------------------------------------------------------------------------
 * Electrode and tissue loads

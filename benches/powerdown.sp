@@ -20,12 +20,7 @@ Ren        en_src   en       1k
 Vboost     boost_src 0       0
 Rboost     boost_src boost_dis 1k
 
-* frequency code 4
-Rcode2     vdd      code2    1k
-Rcode1     0        code1    1k
-Rcode0     0        code0    1k
-
-Xdroq      vdd      0        en       boost_dis iref     iout_i   iout_q   code2    code1    code0    droq
+Xdroq      vdd      0        en       boost_dis iref     iout_i   iout_q   droq
 
 * ----------------------------------------------------------------------------
 * Electrode and tissue loads

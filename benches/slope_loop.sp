@@ -1,6 +1,6 @@
 DROQ slope cell loop bench
 * ============================================================================
-* slope_loop.sp : return ratio of the I_N loop in droq_bias
+* slope_loop.sp : return ratio of the I_C loop in droq_bias
 * ============================================================================
 
 * XTC and the follower XTF hold tref at XTC's Vgs. The return ratio comes
@@ -25,12 +25,7 @@ Ren    ensrc   en 1k
 Vbd    bdsrc   0 0
 Rbd    bdsrc   boost_dis 1k
 
-* frequency code 4
-Rc2    vdd     code2 1k
-Rc1    0       code1 1k
-Rc0    0       code0 1k
-
-Xbias vdd 0 en boost_dis iref ibf ibb iref2 ibd iba ibs vr pd ready kick iout_i iout_q code2 code1 code0 droq_bias
+Xbias vdd 0 en boost_dis iref ibf ibb iref2 ibd iba ibs vr pd ready kick iout_i iout_q droq_bias
 
 * ----------------------------------------------------------------------------
 * Loads

@@ -5,8 +5,6 @@ DROQ wake-up bench
 
 .include spice/droq.spice
 
-.param code=4
-
 * ----------------------------------------------------------------------------
 * Supply, reference and controls
 * ----------------------------------------------------------------------------
@@ -22,19 +20,11 @@ Ren        en_src   en       1k
 Vboost     boost_src 0       0
 Rboost     boost_src boost_dis 1k
 
-* frequency code, 4 unless a row sets it
-Vcode2     code2_src 0       {vdd*floor(code/4)}
-Rcode2     code2_src code2   1k
-Vcode1     code1_src 0       {vdd*(floor(code/2)-2*floor(code/4))}
-Rcode1     code1_src code1   1k
-Vcode0     code0_src 0       {vdd*(code-2*floor(code/2))}
-Rcode0     code0_src code0   1k
-
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
 
-Xdroq      vdd      0        en       boost_dis iref     iout_i   iout_q   code2    code1    code0    droq
+Xdroq      vdd      0        en       boost_dis iref     iout_i   iout_q   droq
 
 * ----------------------------------------------------------------------------
 * Electrode and tissue loads

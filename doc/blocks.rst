@@ -17,7 +17,7 @@ section 3.
      - Ports
    * - droq (top)
      - instances only
-     - vdd vss en boost_dis iref iout_i iout_q code2 code1 code0
+     - vdd vss en boost_dis iref iout_i iout_q
    * - droq_cdta
      - regulated p and n inputs (flipped voltage followers), Z stage with z, a
        2x output copy and a 2x detector copy, main, loss and condition
@@ -38,12 +38,12 @@ section 3.
      - vdd vss err ibc iba ibs vr ready joined pd
    * - droq_bias
      - iref mirror bank with the temperature slope of I_F and its copy ibs,
-       the frequency DAC on I_F (doc/dac.rst), I_B, vr replica
+       I_B, vr replica
        with its filtered feed and its power-down divider, supply-good
        detector, output DC resistors returned to the filter node vo, enable,
        ready and kick
      - vdd vss en boost_dis iref ibf ibb iref2 ibd iba ibs vr pd ready kick
-       iout_i iout_q code2 code1 code0
+       iout_i iout_q
 
 2. Interface signals
 --------------------
@@ -67,13 +67,8 @@ typical.
    * - ibf
      - droq_bias
      - droq_core
-     - I_F, 10 uA at 27 C and code 4 sourced into the core's NMOS diode,
-       (16 + code) / 20 of the composite, rising with temperature so that
-       the main gm holds within 2 %
-   * - code2, code1, code0
-     - pins
-     - droq_bias
-     - frequency code, CMOS levels, high is 1
+     - I_F, 10 uA at 27 C sourced into the core's NMOS diode, rising with
+       temperature so that the main gm holds within 2 %
    * - ibb
      - droq_bias
      - droq_detector
@@ -164,10 +159,6 @@ The following ports were changed, each for the reason given.
      - The balance I_C moves with temperature and the resistor corner, which
        iba does not, so the rest of the preset comes from a copy of the
        slope cell's current.
-   * - droq, droq_bias
-     - adds code2, code1, code0
-     - The frequency DAC scales I_F in droq_bias by a 3-bit code, so the
-       core is not redrawn.
    * - droq_agc, droq_detector
      - adds joined
      - Held until the loop joins instead of until ready, the preset carries

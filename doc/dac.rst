@@ -4,6 +4,13 @@ DROQ frequency DAC
 1. Circuit
 ----------
 
+This DAC is designed and reviewed, but it is held out of the netlist in
+spice/, because with it the rows agc_overshoot and, with the filter that
+mended that row, wakeup and powerup_wakeup failed at slow_cold
+(doc/failures.rst, 8.4 and 8.5). Its netlist and benches stand on commit
+bbedd0b, and every figure below comes from that commit. frequency_dac
+stands in signoff/pending.
+
 The DAC scales I_F, the bias of the main transconductors, so the oscillation
 frequency follows a 3-bit code. It sits in droq_bias and leaves the core as
 drawn. The composite I_F (three pgate units less the XTK copy, plus I_P,

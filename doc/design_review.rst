@@ -438,14 +438,111 @@ headroom were also worked, and no fault was shown in them.
 7. Review of the frequency DAC plan
 -----------------------------------
 
-The plan's DAC, a bias-current DAC on I_F in droq_bias with a 3-bit code,
-was read by a fresh reviewer with only the specification and the changed
-plan, who worked it by hand and on five scratch runs with an ideal
-composite current. The nine
-findings covered supply current (1), THD at -20 C at the low codes (2),
-settling of I_F before ready (3), unequal drain voltages in the ratios (4),
-the level of the composite node (5), the boost and preset left on iref (6),
-the vr replica left off the code (7), register leakage (8) and a current
-named twice (9). The design fixed its ratios, pins and unit density after
-them. Each finding, its closure and the run behind it are in doc/dac.rst,
-section 4.
+The plan first switched the transconductor's unit cells with the Zc copy
+ratios. The drawn core has one main pair, so the change put a bias-current
+DAC on I_F in droq_bias instead: the composite I_F into a bank of NMOS
+units, code legs of the same unit into a PMOS diode, and PMOS copies into
+ibf, with I_F = 10 uA x (12 + code) / 16 and code 4 as default. A fresh
+reader given only the specification and the changed plan worked the cases
+below by hand and on five scratch runs of small mirrors with an ideal
+composite current. The design that followed raised the range to
+I_F = 10 uA x (16 + code) / 20 (finding 2), used thirty bank units and a
+1:1.5 PMOS copy (finding 1) and cascoded every ratio (finding 4). The runs
+named in the last column are on commit d18f7fb, with the drawn core
+extracted and the other blocks schematic, unless they say otherwise
+(doc/dac.rst, sections 3 to 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 4 40 25 25
+
+   * - ID
+     - Sev
+     - Failing case
+     - Covered by
+     - State
+   * - K1
+     - M
+     - Supply at typical. The DAC's own branches add 1.5 I_F, which gives
+       485 uA at code 4 and 502 uA to 537 uA at codes 5 to 7 of the
+       reviewed range (hand).
+     - supply_current row at code 4, and the dac_sweep supply at each code
+     - Closed at code 4: 486.5 uA (wakeup, typical). Codes 6 and 7 draw
+       513 uA and 527 uA (dac_sweep, typical). The 500 uA row applies at
+       the default code, and doc/dac.rst states the higher codes.
+   * - K2
+     - H
+     - THD at -20 C. The tail and the pair's linear range fall with I_F
+       while the z swing stays, so code 0 of the reviewed range reads about
+       -31.6 dBc at -20 C (hand).
+     - wakeup at slow_cold and code 0, run once for the datasheet
+     - Open. The range was raised to 8.0 uA at code 0, and the
+       amplitude and THD rows at codes 0 and 7 hold at typical (-36.4 dBc
+       at code 0). At slow_cold code 0 reads -31.7 dBc, so the lower codes
+       meet the THD limit at typical only. No row holds it.
+   * - K3
+     - M
+     - Settling at enable at ss, 1.62 V, -20 C. The bank and diode lines
+       bring I_F to 98 % only 0.47 us to 0.54 us after enable, against
+       0.05 us for the direct feed, so code 0 is 4.4 % short at ready (sim).
+     - dac_settle_at_ready in signoff/pending, and the wake-up rows at
+       code 4
+     - Open. The new gate lines are parked at divider taps in power-down.
+       At ready I_F reads +4.8 % at slow_cold against +2.4 % before the
+       DAC (scratch enable bench of droq_bias, schematic), because the
+       composite current itself starts with the slope cell and
+       overshoots. Four start-up aids were tried and not kept
+       (doc/failures.rst, 8.3).
+   * - K4
+     - M
+     - Unequal drain voltages. At slow_cold the legs see 0.40 V against
+       0.60 V on the bank and the PMOS diode 1.22 V against 0.83 V on the
+       copy, so I_F at code 4 moves -2.4 % at slow_cold and +2.7 % at
+       fast_hot (sim), and the frequency row at slow_cold (1.71 MHz against
+       1.70 MHz) would fail.
+     - bias_startup at the three corners, and the frequency row
+     - Closed by wide-swing cascodes on the bank, the legs, the PMOS diode
+       and its copies. I_F at code 4 moves -0.17 %, -0.31 % and -0.12 % at
+       typical, slow_cold and fast_hot against the circuit before the DAC
+       (bias_startup, droq_bias schematic).
+   * - K5
+     - M
+     - The composite node falls from 0.78 V to 0.60 V at slow_cold with a
+       low-density bank, and the XTK copy and the XTF follower lose 180 mV
+       to 240 mV of Vds (sim).
+     - scratch enable bench of droq_bias
+     - Closed by bank units at the current density of the core's diode.
+       fsum sits within +10 mV to -13 mV of its old level.
+   * - K6
+     - M
+     - I_B and the AGC preset stay on iref, so the preset margin and the
+       boosted growth rate change with the code.
+     - wakeup at codes 0 and 7, typical (rows at those codes)
+     - Accepted. The wake-up reads 3.68 us at code 0 and 2.48 us at code 7
+       at typical. No row holds the wake-up at codes other than 4.
+   * - K7
+     - L
+     - The vr replica does not follow the code, so at code 7 the main
+       pair's Vgs sits about 18 mV above the replica (hand).
+     - wakeup at codes 0 and 7, typical
+     - Accepted. Phase error 0.20 deg at code 0 and 0.10 deg at code 7.
+   * - K8
+     - L
+     - The code register's leakage is outside the power-down budget
+       (about 0.08 uA from the fast Liberty corner, hand).
+     - none
+     - Accepted. The register sits in the chip's logic domain, outside
+       droq, and was not simulated with it. The DAC leaves powerdown at
+       0.457 uA at fast_hot.
+   * - K9
+     - L
+     - I_C named both the AGC's condition current and the falling current
+       of the slope cell.
+     - reading of spice/droq_bias.spice
+     - Closed. The falling current is I_N.
+
+Headroom of the legs, switches and PMOS copies, the DAC's mismatch and
+monotonicity, the temperature drift of its ratio, its power-down leakage and
+the amplitude at codes 0 and 7 were also worked, and no fault was shown in
+them. A code change while the oscillator runs and the composite generator
+itself were not worked.

@@ -526,9 +526,11 @@ extracted core.
 8. Frequency DAC
 ----------------
 
-Each entry below was seen on droq_bias alone, schematic, in a scratch copy
-of the bias_startup loads with an enable step on a settled supply. That
-bench is not kept in the repository.
+The DAC of doc/dac.rst is held out of the netlist (8.4 and 8.5). Entries 8.1
+to 8.3 were seen on droq_bias alone, schematic, in a scratch copy of the
+bias_startup loads with an enable step on a settled supply. That bench is
+not kept in the repository. Entries 8.4 and 8.5 come from whole-circuit runs
+of the DAC's netlist on commit bbedd0b.
 
 8.1 Leg cascodes in triode at slow_cold
    The first cut cascoded the legs from an ncas bias of its own, with the
@@ -577,3 +579,64 @@ bench is not kept in the repository.
         - +8.2 %
         - the pull still overshot dgate, and pcas stayed 0.15 V above its
           level for more than 1 us
+
+8.4 Reference step overshoot through the DAC's lag
+   The first whole run with the DAC (signoff run of signoff/droq.toml on
+   commit bbedd0b, drawn core extracted, the other blocks schematic) read
+   44.1 % in agc_overshoot at slow_cold, against 26.6 % before the DAC, and
+   47.1 % in agc_overshoot_phase. The down step dominated (15.4 % up). The
+   I_F line follows the iref step about 30 ns later than before, and the
+   step's effect on the amplitude hangs on the phase of the oscillation at
+   which it lands, so the same small lag moved the bench's own step time to
+   a worse phase. The attempts below were each run on copies of the
+   slow_cold agc_step decks at the bench's own step time and at the three
+   later ones. Only the last, a 440 kohm and 4.5 pF filter on the gate of
+   the PMOS copies bypassed from enable until ready, met 30 % at slow_cold.
+   With it the wakeup bench read 6.22 us at slow_cold and the powerup bench
+   ended outside the settling band at every corner, because I_F then
+   settles through the filter after ready. No attempt met every row, so
+   the DAC was taken out of the netlist and frequency_dac stands in
+   signoff/pending.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Overshoot at slow_cold
+        - Other figure
+      * - filter of 440 kohm and 2.25 pF
+        - 31.9 % to 36.0 %
+        -
+      * - the same with the AGC zero resistor at 660 kohm or 880 kohm
+        - 46 % to 56 %, and 94 % to 102 %
+        -
+      * - the same with the AGC zero resistor at 330 kohm
+        - 30.9 % to 34.7 %
+        -
+      * - the same with the AGC zero resistor at 220 kohm
+        - 27.5 % to 29.8 %
+        - agc_loop margin 40.8 deg at typical and 43.9 deg at fast_hot
+      * - 220 kohm on 9 pF of C_agc
+        - 36.5 % to 41.4 %
+        - 112 % to 202 % at fast_hot, wake-up 5.31 us at fast_hot
+      * - filter of 440 kohm and 6.75 pF
+        - 32.8 % to 36.3 %
+        -
+      * - filter of 440 kohm and 4.5 pF
+        - 25.8 % to 27.9 %
+        - wakeup 6.22 us at slow_cold, powerup unsettled at every corner
+
+8.5 Slow_cold wake-up ring after the DAC
+   The same run read wakeup 5.29 us at slow_cold, against 2.83 us before.
+   The envelope rose to 27.4 uA by 1.5 us, where it had reached 23.4 uA at
+   2 us before, and its ring after the boost dipped to 17.3 uA, just below
+   the settling band. The core's ibf line stays near 0 V until 0.85 us after
+   enable at slow_cold, because the DAC passes only the composite current,
+   which arrives with the slope cell, and dgate follows it slowly at small
+   currents. Before the DAC the core's diode took the small early composite
+   directly and ibf rose from 0.45 us on. The core's bias therefore comes up
+   only 0.15 us before ready, and its inner loops are still moving as the
+   clamps open. A copy of the run with the ready capacitor at 19 um square
+   instead of 17 um gave 2.78 us and a peak of 22.3 uA. It was not taken
+   further, because the step overshoot of 8.4 held the DAC out of the
+   netlist.

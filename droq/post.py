@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from droq import dac, measure
+from droq import measure
 from droq.waveform import MeasurementError, read_wrdata
 
 MICRO = 1e6
@@ -250,27 +250,9 @@ def core(folder):
     emit("thd_q_dbc", figures["thd_quadrature"])
 
 
-# ----------------------------------------------------------------------------
-# Frequency DAC sweep
-# ----------------------------------------------------------------------------
-
-def dac_sweep(folder):
-    """Frequency and supply current of each code, the smallest step and the worst error."""
-    time, signals = read_wrdata(os.path.join(folder, "dac_sweep.txt"),
-                                ["en", "code2", "code1", "code0", "iout_i", "iout_q", "idd"])
-    bits = [signals["code2"], signals["code1"], signals["code0"]]
-    frequencies, currents = dac.sweep(time, signals["en"], bits, signals["iout_i"], signals["idd"])
-    for code, (rate, current) in enumerate(zip(frequencies, currents)):
-        emit(f"freq_code{code}_mhz", rate / MICRO)
-        emit(f"idd_code{code}_ua", current * MICRO)
-    emit("step_min_pct", dac.smallest_step(frequencies))
-    emit("error_worst_pct", dac.worst_error(frequencies))
-
-
 BENCHES = {"wakeup": wakeup, "unboosted": unboosted, "rewake": rewake, "agc_step": agc_step,
            "agc_loop": agc_loop, "powerup": powerup, "reenable": reenable,
-           "short_enable": short_enable, "core": core,
-           "dac_sweep": dac_sweep}
+           "short_enable": short_enable, "core": core}
 
 
 def main(arguments):

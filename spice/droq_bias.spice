@@ -3,7 +3,6 @@
 * ============================================================================
 
 .subckt droq_bias vdd vss en boost_dis iref ibf ibb iref2 ibd iba ibs vr pd ready kick iout_i iout_q
-+ code2 code1 code0
 
 * ----------------------------------------------------------------------------
 * Enable logic
@@ -142,27 +141,26 @@ XSP1 pgate run   vdd vdd sky130_fd_pr__pfet_01v8 W=1    L=0.5  ad=0.29 as=0.29 p
 XCQ  cgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=4    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.6 uA, an eighth of a unit
 XCD  cgate cgate vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=15   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 1.08 to 1.14 V, keeps I_F within 0.6 % of the vr gate
 
-* composite I_F into the DAC bank on fsum, 15 uA less the XTK copy of XTC
-* (5 uA), so 10 uA near 27 C
-XO1  fsum  pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XO2  fsum  pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XO10 fsum  pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+* I_F, 15 uA less the XTK copy of XTC (5 uA), so 10 uA near 27 C
+XO1  ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO2  ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO10 ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ----------------------------------------------------------------------------
 * I_F temperature slope
 * ----------------------------------------------------------------------------
 
-* I_F is 10 uA from iref plus I_P - I_N. At fixed current the main loop gm
-* falls about 0.2 %/K, so I_F must rise about 0.42 %/K. I_N (about 13 uA)
+* I_F is 10 uA from iref plus I_P - I_C. At fixed current the main loop gm
+* falls about 0.2 %/K, so I_F must rise about 0.42 %/K. I_C (about 13 uA)
 * is the weak-inversion Vgs of XTC across the XTRC string and falls with
 * temperature. I_P (about 12.5 uA) is the Vgs difference of XTC and the eight
 * XTP units across the XTRP string and rises. Both scale as 1/R, so the
 * resistor corner scales the slope but not I_F near 27 C, where they cancel.
 
-* I_N loop: XTC holds tref at its own Vgs through the follower XTF
+* I_C loop: XTC holds tref at its own Vgs through the follower XTF
 XTQ   tgate pgate vdd  vdd sky130_fd_pr__pfet_01v8 W=16 L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ one unit, 5 uA
 XTC   tgate tref  vss  vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58  $ weak inversion, about -0.7 mV/K
-XTF   fsum  tgate tref vss sky130_fd_pr__nfet_01v8 W=40 L=0.5  ad=11.6 as=11.6 pd=80.58 ps=80.58  $ sinks I_N from fsum, low Vgs for headroom at 1.62 V
+XTF   ibf   tgate tref vss sky130_fd_pr__nfet_01v8 W=40 L=0.5  ad=11.6 as=11.6 pd=80.58 ps=80.58  $ sinks I_C from ibf, low Vgs for headroom at 1.62 V
 XTCC  tgate vss   sky130_fd_pr__cap_mim_m3_1 W=34 L=34                                                $ 2.3 pF, loop dominant pole
 * Park tgate at vdd. The follower then overshoots tref for about 0.1 us at
 * enable and XTC pulls tgate down to its level. Parked through a PMOS at vr,
@@ -170,11 +168,11 @@ XTCC  tgate vss   sky130_fd_pr__cap_mim_m3_1 W=34 L=34                          
 * slope cell took 0.6 us to start.
 XTPR  tgate run   vdd  vdd sky130_fd_pr__pfet_01v8 W=1  L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks tgate at vdd
 
-* XTK copies XTC's 5 uA out of fsum. It stays off until tref is up, so I_N,
-* which leads I_P while tref rises, never starves fsum at enable.
-XTK   fsum  tref  vss  vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
+* XTK copies XTC's 5 uA out of ibf. It stays off until tref is up, so I_C,
+* which leads I_P while tref rises, never starves ibf at enable.
+XTK   ibf   tref  vss  vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
 
-* I_N resistor, thirty-two units. The units are 3.16 um, not 3.125 um, to
+* I_C resistor, thirty-two units. The units are 3.16 um, not 3.125 um, to
 * restore the 1 % of I_F that the longer mirror units cost.
 XTRC1  tref  tc1   vss sky130_fd_pr__res_high_po W=1 L=3.16
 XTRC2  tc1   tc2   vss sky130_fd_pr__res_high_po W=1 L=3.16
@@ -209,7 +207,7 @@ XTRC30 tc29  tc30  vss sky130_fd_pr__res_high_po W=1 L=3.16
 XTRC31 tc30  tc31  vss sky130_fd_pr__res_high_po W=1 L=3.16
 XTRC32 tc31  vss   vss sky130_fd_pr__res_high_po W=1 L=3.16
 
-* I_P, eight units of XTC on seven resistor units, copied 1:2 into fsum
+* I_P, eight units of XTC on seven resistor units, copied 1:2 into ibf
 XTP1  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
 XTP2  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
 XTP3  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
@@ -226,12 +224,12 @@ XTRP5  pc4   pc5   vss sky130_fd_pr__res_high_po W=1 L=3.125
 XTRP6  pc5   pc6   vss sky130_fd_pr__res_high_po W=1 L=3.125
 XTRP7  pc6   vss   vss sky130_fd_pr__res_high_po W=1 L=3.125
 XTD   ptat  ptat  psup vdd sky130_fd_pr__pfet_01v8 W=16 L=8    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ L 8, its Vth mismatch reaches I_F twice over
-XTO1  fsum  ptat  psup vdd sky130_fd_pr__pfet_01v8 W=16 L=8    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XTO2  fsum  ptat  psup vdd sky130_fd_pr__pfet_01v8 W=16 L=8    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTO1  ibf   ptat  psup vdd sky130_fd_pr__pfet_01v8 W=16 L=8    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTO2  ibf   ptat  psup vdd sky130_fd_pr__pfet_01v8 W=16 L=8    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ptat is parked near its level in power-down, with the mirror's supply cut,
 * so I_P follows tref within tens of ns at enable. Left to float near
-* vdd - Vt, it lagged I_N by 0.1 to 0.2 us and starved I_F around ready.
+* vdd - Vt, it lagged I_C by 0.1 to 0.2 us and starved ibf around ready.
 XTS   psup  pd    vdd  vdd sky130_fd_pr__pfet_01v8 W=8  L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 19 uA at about 10 mV
 XTPP  ptat  pd    dv8  vss sky130_fd_pr__nfet_01v8 W=1  L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a third of vdd from the vr divider
 
@@ -329,139 +327,6 @@ XTRS61 s60   s61   vss sky130_fd_pr__res_high_po W=1 L=3.16
 XTRS62 s61   s62   vss sky130_fd_pr__res_high_po W=1 L=3.16
 XTRS63 s62   s63   vss sky130_fd_pr__res_high_po W=1 L=3.16
 XTRS64 s63   vss   vss sky130_fd_pr__res_high_po W=1 L=3.16
-
-* ----------------------------------------------------------------------------
-* Frequency DAC
-* ----------------------------------------------------------------------------
-
-* The composite current on fsum sinks into a bank of thirty units, and
-* 16 + code units of the same kind sink from the PMOS diode on dgate. Three
-* copies against the diode's two return (16 + code) / 20 of the composite
-* into ibf, so code 4 passes the composite unchanged. Bank and legs share
-* the cascode gate ncas, and the PMOS diode and its copies share pcas, so
-* the units of each ratio see equal drain voltages at every corner.
-*
-* The cascodes are wide-swing. At slow_cold the PMOS diode sits 1.24 V
-* below vdd, which leaves 0.37 V for a leg and its cascode, so the bank and
-* leg drains are held near 0.26 V there and the PMOS drains 0.33 V below
-* dsup. A bank drain tied to dgate instead read 0.137 V below the legs at
-* fast_hot, where dgate rises above fsum.
-
-* bank, unit W/L 1/15 at a thirtieth of the composite, the current density of
-* the core's I_F diode, so fsum stays within 13 mV of its old level
-XDBC1 fsum   ncas  bmid  vss sky130_fd_pr__nfet_01v8 W=4    L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 0.4 um a unit, weak inversion
-XDBC2 fsum   ncas  bmid  vss sky130_fd_pr__nfet_01v8 W=4    L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDBC3 fsum   ncas  bmid  vss sky130_fd_pr__nfet_01v8 W=4    L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDB1  bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 0.32 uA at typical
-XDB2  bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB3  bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB4  bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB5  bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB6  bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB7  bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB8  bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB9  bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB10 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB11 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB12 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB13 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB14 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB15 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB16 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB17 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB18 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB19 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB20 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB21 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB22 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB23 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB24 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB25 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB26 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB27 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB28 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB29 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB30 bmid   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* sixteen fixed legs
-XDL1  lfix   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDL2  lfix   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDL3  lfix   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDL4  lfix   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDL5  lfix   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDL6  lfix   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDL7  lfix   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDL8  lfix   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDL9  lfix   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDL10 lfix   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDL11 lfix   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDL12 lfix   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDL13 lfix   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDL14 lfix   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDL15 lfix   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDL16 lfix   fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDLC1 dgate  ncas  lfix  vss sky130_fd_pr__nfet_01v8 W=3.2  L=0.5  ad=0.93 as=0.93 pd=6.98 ps=6.98
-XDLC2 dgate  ncas  lfix  vss sky130_fd_pr__nfet_01v8 W=3.2  L=0.5  ad=0.93 as=0.93 pd=6.98 ps=6.98
-
-* switched legs of four, two and one, each switched above its cascode so
-* every leg gate stays on fsum and the bank's load does not change with code
-XDL17 lc4    fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDL18 lc4    fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDL19 lc4    fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDL20 lc4    fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDLC3 sw4    ncas  lc4   vss sky130_fd_pr__nfet_01v8 W=1.6  L=0.5  ad=0.46 as=0.46 pd=3.78 ps=3.78
-XDW4  dgate  bit2  sw4   vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 2 mV at 1.3 uA
-XDL21 lc2    fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDL22 lc2    fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDLC4 sw2    ncas  lc2   vss sky130_fd_pr__nfet_01v8 W=0.8  L=0.5  ad=0.23 as=0.23 pd=2.18 ps=2.18
-XDW2  dgate  bit1  sw2   vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDL23 lc1    fsum  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDLC5 sw1    ncas  lc1   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
-XDW1  dgate  bit0  sw1   vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ncas, one narrow diode at an eighth of a mirror unit. Parked at half of
-* vdd in power-down, above its level, so the diode pulls it in at enable.
-XNQ   ncas   pgate vdd   vdd sky130_fd_pr__pfet_01v8 W=2    L=4    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.6 uA
-XNA   ncas   ncas  nfoot vss sky130_fd_pr__nfet_01v8 W=0.42 L=8    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 11 uA/sq, ncas 1.0 V at slow_cold
-XNS   nfoot  run   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNP   ncas   pd    dv6   vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* PMOS diode of two units and three copies, the pgate unit at about two
-* thirds of its current. dgate is parked at a quarter of vdd in power-down.
-XDS   dsup   pd    vdd   vdd sky130_fd_pr__pfet_01v8 W=16   L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 7 mV at 15 uA, shared by diode and copies
-XDD1  dmid   dgate dsup  vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ L 4 for matching, as on pgate
-XDD2  dmid   dgate dsup  vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XDDC1 dgate  pcas  dmid  vdd sky130_fd_pr__pfet_01v8 W=16   L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ one a unit, weak inversion
-XDDC2 dgate  pcas  dmid  vdd sky130_fd_pr__pfet_01v8 W=16   L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
-XDO1  omid   dgate dsup  vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XDO2  omid   dgate dsup  vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XDO3  omid   dgate dsup  vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XDOC1 ibf    pcas  omid  vdd sky130_fd_pr__pfet_01v8 W=16   L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
-XDOC2 ibf    pcas  omid  vdd sky130_fd_pr__pfet_01v8 W=16   L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
-XDOC3 ibf    pcas  omid  vdd sky130_fd_pr__pfet_01v8 W=16   L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
-XDK   dgate  pd    dv9   vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* pcas, an iref copy under a cascode replica on a long triode head. Parked
-* at a sixth of vdd in power-down, below its level, so the head pulls it in.
-XPB   pbias  pcas  dsup  vdd sky130_fd_pr__pfet_01v8 W=1    L=14   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drops the 0.33 V
-XPC   pcas   pcas  pbias vdd sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ at the cascodes' current density
-XPK   pcas   iref  pfoot vss sky130_fd_pr__nfet_01v8 W=2    L=8    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.6 uA
-XPS   pfoot  run   vss   vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPP   pcas   pd    dv10  vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* code buffers
-XKB2P bit2b  code2 vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XKB2N bit2b  code2 vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKD2P bit2   bit2b vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XKD2N bit2   bit2b vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKB1P bit1b  code1 vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XKB1N bit1b  code1 vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKD1P bit1   bit1b vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XKD1N bit1   bit1b vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKB0P bit0b  code0 vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XKB0N bit0b  code0 vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKD0P bit0   bit0b vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XKD0N bit0   bit0b vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * vr replica
@@ -638,12 +503,5 @@ CW16 ptat   vss 30f   $ estimated wire load
 CW17 pfeed  vss 30f   $ estimated wire load
 CW18 ibs    vss 50f   $ estimated wire load
 CW19 tref2  vss 30f   $ estimated wire load
-CW20 fsum   vss 50f   $ estimated wire load
-CW21 dgate  vss 30f   $ estimated wire load
-CW22 ncas   vss 20f   $ estimated wire load
-CW23 pcas   vss 20f   $ estimated wire load
-CW24 code2  vss 20f   $ estimated wire load
-CW25 code1  vss 20f   $ estimated wire load
-CW26 code0  vss 20f   $ estimated wire load
 
 .ends droq_bias

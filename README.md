@@ -18,9 +18,6 @@ detector adds a boost current I_B to I_C so that the amplitude grows at a
 fixed rate. The detector compares the four held peaks of I and Q with
 2 x iref, steers the boost off as the amplitude reaches the target and
 latches it off. The AGC integrator then trims I_C to hold the amplitude.
-A 3-bit code on code2, code1 and code0 scales I_F to (16 + code) / 20 of
-its default, which moves the frequency from 1.72 MHz at code 0 to
-2.17 MHz at code 7 at typical (doc/dac.rst).
 
 ## 1. Block diagram
 
@@ -58,14 +55,13 @@ The table gives each pin of the droq subcircuit with what it needs.
 
 | Pin | Direction | Level | Needs |
 |---|---|---|---|
-| vdd | supply | 1.62 V to 1.98 V | about 486 uA settled at typical and code 4 (design run on d18f7fb, doc/dac.rst); a ramp from 0 V with en high restarts as an enable edge once a supply-good detector trips (about 1.56 V at ss and -20 C) |
+| vdd | supply | 1.62 V to 1.98 V | about 470 uA settled at typical (CI run on a1b87de); a ramp from 0 V with en high restarts as an enable edge once a supply-good detector trips (about 1.56 V at ss and -20 C) |
 | vss | supply | 0 V | substrate and ground |
 | en | input | CMOS, vss or vdd | high runs, low powers down; ready rises about 0.1 us later than the 0.39 us to 0.72 us after the rising edge that make crossings measured before the ready capacitor grew to 0.59 pF (bias_block, doc/failures.rst 4.17), and 0.75 us to 0.80 us after the supply-good trip in the powerup bench (CI run on a1b87de) |
 | boost_dis | input | CMOS, vss or vdd | low for normal use; high removes the boost for the unboosted comparison |
 | iref | input | 0.63 V to 0.70 V at 10 uA (powerdown bench at the three corners, schematic) | 10 uA sunk into an NMOS diode that is never gated, so the pin never floats up into a junction; the source must drive it before vdd is up and hold it in power-down |
 | iout_i | output | DC at vo, near vr (1.12 V to 1.30 V over the crossings) | in-phase current, 20 uA peak |
 | iout_q | output | DC at vo, near vr (1.12 V to 1.30 V over the crossings) | quadrature current, 20 uA peak, lagging iout_i by 90 deg |
-| code2, code1, code0 | input | CMOS, vss or vdd | frequency code, high is 1; code 4 is the default that every sign-off row uses |
 
 Each output returns its DC through 51 kohm to vo, a filtered copy of vr
 (21 kohm and 20 pF). The output copies stay in saturation from 0.45 V to
@@ -96,12 +92,12 @@ block files, then the top level:
     .include spice/droq_agc.spice
     .include spice/droq.spice
 
-    Xdroq vdd vss en boost_dis iref iout_i iout_q code2 code1 code0 droq
+    Xdroq vdd vss en boost_dis iref iout_i iout_q droq
 
 Feed iref from a 10 uA current source with a high source impedance (the benches
-use 10 Mohm in parallel), and en, boost_dis and the code pins from CMOS
-logic. Each output expects a load returned to a potential near vr, such as
-an electrode capacitor, and must stay inside the compliance of section 2. For the drawn
+use 10 Mohm in parallel), and en and boost_dis from CMOS logic. Each output
+expects a load returned to a potential near vr, such as an electrode
+capacitor, and must stay inside the compliance of section 2. For the drawn
 core, use the netlist that Magic extracts from build/layout/droq_core.gds in
 place of spice/droq_core.spice.
 
@@ -164,10 +160,6 @@ marked pending stand in signoff/pending (section 5).
 | wakeup_mismatch | at most 6 us | 4.75 us at typical, 3sigma of 30 samples | 1.48 to 4.75 us | met |
 | agc_offset | at most 10 mV sigma | 4.71 mV at typical, sigma of 30 samples | | met |
 
-The figures above precede the frequency DAC. Its own rows and the rows
-that it can move, rerun at code 4 on the design commit d18f7fb, are in
-doc/dac.rst.
-
 The drawn core signs off on its own in signoff/droq_core.toml in the same
 CI run, with zero DRC errors, an LVS match, core_phase_error 0.40 deg to
 0.43 deg at the three corners, and an area of 88,697 um2. The last line of
@@ -187,10 +179,9 @@ work (doc/failures.rst, 2.3).
 The items below stand in signoff/pending. Each is printed by CI and keeps the
 sign-off from a release.
 
-- dac_settle_at_ready. At slow_cold I_F reads +4.8 % at ready, against
-  +2.4 % before the DAC, because the DAC's gate lines follow the composite
-  current late and the composite itself starts only with the slope cell
-  (doc/dac.rst, section 4).
+- The bias-current DAC for programmable frequency (frequency_dac) and its
+  code register are not built yet, so the rows dac_logic_bench, dac_reset,
+  dac_route, dac_slack_slow and dac_slack_fast have no bench.
 - agc_overshoot_phase. The agc_overshoot row is met at the bench's own step
   time, but at slow_cold the same iref step moved 0.15 us, 0.30 us and
   0.45 us later reads 26.4 %, 39.1 % and 40.9 % against 30 % (CI run on
@@ -254,7 +245,7 @@ The table lists the folders.
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | runs/ | design runs outside CI |
 | scripts/ | the layout picture |
-| doc/ | block interfaces, the frequency DAC, the plan review, the model, the design failures and the crossing runs |
+| doc/ | block interfaces, the plan review, the model, the design failures and the crossing runs |
 
 ## 9. Frequency DAC code register
 
