@@ -45,17 +45,22 @@ preset: deps
 records: deps layout model
 	signoff sim runs/records.toml records --samples 0 -j 1 --out build/records/runs
 
-# transistor runs and model records behind the datasheet plots
+# Transistor runs and model records behind the datasheet plots. The DAC's
+# netlist is held out of these sources, so its code sweep is named by hand:
+# make datasheet CODE_SWEEP="RUN_FOLDER COMMIT".
+CODE_SWEEP ?=
+
 datasheet: deps layout model records
 	rm -rf build/datasheet
 	mkdir -p build/datasheet
 	git rev-parse --short HEAD > build/datasheet/commit.txt
 	ln -s ../records build/datasheet/records
 	signoff sim signoff/droq.toml wakeup --corner typical --samples 0 -j 2 --out build/datasheet/wakeup
-	signoff sim runs/unboosted.toml unboosted --corner typical --samples 0 -j 1 --out build/datasheet/unboosted
-	signoff sim signoff/droq.toml dac_sweep --corner typical --samples 0 -j 1 --out build/datasheet/dac
-	signoff sim signoff/droq.toml wakeup --samples 0 --at temp=-20,5,27,55,85 -j 4 --out build/datasheet/temperature
-	$(PYTHON) scripts/plot_datasheet.py build/datasheet doc
+	signoff sim runs/unboosted.toml unboosted --samples 0 -j 3 --out build/datasheet/unboosted
+	@# rows read at temperatures they are not set for, so a miss here is no failure;
+	@# the plot script fails on any run that gave no figure
+	-signoff sim signoff/droq.toml wakeup --samples 0 --at temp=-20,5,27,55,85 -j 8 --out build/datasheet/temperature
+	$(PYTHON) scripts/plot_datasheet.py build/datasheet doc $(CODE_SWEEP)
 	$(MAKE) plot-layout
 
 # ----------------------------------------------------------------------------

@@ -2,11 +2,12 @@ DROQ frequency DAC code register
 ================================
 
 The frequency DAC sets I_F, and with it the oscillation frequency, from a
-3-bit code on the top-level pins code2, code1 and code0. The code register,
+3-bit code on its pins code2, code1 and code0. The code register,
 droq_dac_code in rtl/droq_dac_code.sv, holds that code for an SoC bus. It is
 three flip-flops with a load enable, reset to the default code 4, and its
 outputs drive the DAC pins straight from the flip-flops. The DAC itself is
-built in transistors and is described with the bias block.
+built in transistors (doc/dac.rst) but held out of the netlist, so the
+register is judged on its own bench and flow.
 
 1. Ports
 --------

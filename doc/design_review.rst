@@ -450,7 +450,10 @@ I_F = 10 uA x (16 + code) / 20 (finding 2), used thirty bank units and a
 1:1.5 PMOS copy (finding 1) and cascoded every ratio (finding 4). The runs
 named in the last column are on commit d18f7fb, with the drawn core
 extracted and the other blocks schematic, unless they say otherwise
-(doc/dac.rst, sections 3 to 5).
+(doc/dac.rst, sections 3 to 5). The whole sign-off run of that DAC then
+missed agc_overshoot at slow_cold, a case that the review had not worked,
+and the DAC was held out of the netlist (doc/failures.rst, 8.4 and 8.5), so
+the states below describe the DAC's own netlist on that commit.
 
 .. list-table::
    :header-rows: 1

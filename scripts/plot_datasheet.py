@@ -4,11 +4,14 @@
 
 """Draw the datasheet's plots from the runs that make datasheet records.
 
-    python3 scripts/plot_datasheet.py RUNS DOC
+    python3 scripts/plot_datasheet.py RUNS DOC [CODE_SWEEP COMMIT]
 
 RUNS is the folder that make datasheet fills (build/datasheet) and DOC the
-folder that receives the PNG files. Every plot names its run in a footnote
-and says whether it comes from the model or from transistors.
+folder that receives the PNG files. CODE_SWEEP is the run folder of a
+dac_sweep bench at typical and COMMIT the commit it ran on, since the DAC's
+netlist is not part of these sources; without them the frequency against
+code is not drawn, and the script says so. Every plot names its run in a
+footnote and says whether it comes from the model or from transistors.
 """
 
 import os
@@ -208,13 +211,13 @@ def plot_temperature(runs, doc, commit):
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    footnote(figure, f"wakeup bench at each corner's supply, code 4, drawn core extracted, other blocks schematic, commit {commit}")
+    footnote(figure, f"wakeup bench at each corner's supply, drawn core extracted, other blocks schematic, commit {commit}")
     save(figure, doc, "frequency_temperature.png")
 
 
-def plot_code(runs, doc, commit):
+def plot_code(sweep, doc, commit):
     """Frequency at each DAC code, from the code sweep at typical."""
-    figures = read_figures(os.path.join(runs, "dac", "spec", "dac_sweep", "typical", "post.log"))
+    figures = read_figures(os.path.join(sweep, "post.log"))
     codes = list(range(8))
     names = [f"freq_code{code}_mhz" for code in codes]
     missing = [name for name in names if name not in figures]
@@ -226,7 +229,7 @@ def plot_code(runs, doc, commit):
     axis.set_ylabel("frequency (MHz)")
     axis.grid(alpha=0.3)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    footnote(figure, f"dac_sweep bench at typical, drawn core extracted, other blocks schematic, commit {commit}")
+    footnote(figure, f"dac_sweep at typical on commit {commit} (DAC held out of the netlist), core extracted")
     save(figure, doc, "frequency_code.png")
 
 
@@ -241,17 +244,20 @@ def need_folder(path):
 # ----------------------------------------------------------------------------
 
 def main(arguments):
-    if len(arguments) != 2:
+    if len(arguments) not in (2, 4):
         print(__doc__)
         return 2
-    runs, doc = arguments
+    runs, doc = arguments[:2]
     try:
         commit = read_commit(runs)
         plot_wakeup(runs, doc, commit)
         plot_model_wakeup(runs, doc, commit)
         plot_spectrum(runs, doc, commit)
         plot_temperature(runs, doc, commit)
-        plot_code(runs, doc, commit)
+        if len(arguments) == 4:
+            plot_code(arguments[2], doc, arguments[3])
+        else:
+            print("plot_datasheet: no code sweep given, frequency_code.png not drawn")
     except (PlotError, MeasurementError, KeyError, ValueError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1

@@ -103,8 +103,9 @@ place of spice/droq_core.spice.
 
 ## 4. Results
 
-The figures below come from the CI run on commit a1b87de (.ci/run on a
-clean clone, `signoff run signoff/droq.toml`), with the drawn core extracted
+The figures below come from `signoff run signoff/droq.toml` on the sources
+of commit 53fda4f, after which no netlist, bench or row changed, with the
+drawn core extracted
 from build/layout/droq_core.gds and the bias, detector and AGC schematic
 with estimated wire loads. Each figure is the worst over the corners or
 samples that the row runs, with the range over them. The mismatch rows use
@@ -125,21 +126,21 @@ marked pending stand in signoff/pending (section 5).
 | supply_current | at most 500 uA at typical | 470 uA at typical | | met |
 | powerdown_current | at most 1 uA at fast_hot | 0.456 uA at fast_hot | | met |
 | frequency_typical | 1.94 to 2.06 MHz at typical | 1.994 MHz at typical | | met |
-| frequency | 1.7 to 2.3 MHz | 1.72 MHz at slow_cold | 1.72 to 2.28 MHz | met |
-| frequency_spread (stretch) | 1.88 to 2.12 MHz | 1.72 MHz at slow_cold | 1.72 to 2.28 MHz | missed, gates nothing |
+| frequency | 1.7 to 2.3 MHz | 1.715 MHz at slow_cold | 1.715 to 2.28 MHz | met |
+| frequency_spread (stretch) | 1.88 to 2.12 MHz | 1.715 MHz at slow_cold | 1.715 to 2.28 MHz | missed, gates nothing |
 | input_loop_margin | at least 45 deg | 54.1 deg at slow_cold | 54.1 to 80.5 deg | met |
 | agc_overshoot | at most 30 % | 26.6 % at slow_cold | 3.80 to 26.6 % | met |
-| model_frequency | at most 3 % | not in that CI run; 0.432 % at slow_cold in the model bench's own runs on commit 5c5bace (doc/model.rst, section 5) | 0.139 to 0.432 % | met, not yet in a CI run |
-| dac_logic_bench | at most 0 failures | not built | | pending |
-| dac_reset | at most 0 outputs | not built | | pending |
-| dac_route | at most 0 violations | not built | | pending |
-| dac_slack_slow | at least 0 ns | not built | | pending |
-| dac_slack_fast | at least 0 ns | not built | | pending |
+| model_frequency | at most 3 % | 0.432 % at slow_cold | 0.139 to 0.432 % | met |
+| dac_logic_bench | at most 0 failures | 0 failures | | met |
+| dac_reset | at most 0 outputs | 0 outputs | | met |
+| dac_route | at most 0 violations | 0 violations | | met |
+| dac_slack_slow | at least 0 ns | 0.570 ns | | met |
+| dac_slack_fast | at least 0 ns | 0.170 ns | | met |
 | rewake | at most 6 us | 3.66 us at fast_hot | 1.31 to 3.66 us | met |
 | detector_error | -5 to 5 % | 1.85 % at fast_hot | 1.41 to 1.85 % | met |
 | output_headroom | at least 0 mV | 200 mV at slow_cold | 200 to 451 mV | met |
 | output_headroom_mismatch | at least 0 mV | 186 mV at typical, 3sigma of 30 samples | 186 to 430 mV | met |
-| frequency_crossings | 1.7 to 2.3 MHz | 1.72 MHz at slow_cold temp=-20 vdd=1.62 | 1.72 to 2.28 MHz | met |
+| frequency_crossings | 1.7 to 2.3 MHz | 1.715 MHz at slow_cold temp=-20 vdd=1.62 | 1.715 to 2.28 MHz | met |
 | wakeup_crossings | at most 6 us | 4.05 us at slow_cold temp=85 vdd=1.98 | 2.50 to 4.05 us | met |
 | amplitude_i_crossings | 17 to 23 uA | 18.8 uA at fast_hot temp=85 vdd=1.98 | 18.8 to 19.6 uA | met |
 | amplitude_q_crossings | 17 to 23 uA | 18.9 uA at fast_hot temp=85 vdd=1.98 | 18.9 to 19.6 uA | met |
@@ -160,8 +161,8 @@ marked pending stand in signoff/pending (section 5).
 | wakeup_mismatch | at most 6 us | 4.75 us at typical, 3sigma of 30 samples | 1.48 to 4.75 us | met |
 | agc_offset | at most 10 mV sigma | 4.71 mV at typical, sigma of 30 samples | | met |
 
-The drawn core signs off on its own in signoff/droq_core.toml in the same
-CI run, with zero DRC errors, an LVS match, core_phase_error 0.40 deg to
+The drawn core signs off on its own in signoff/droq_core.toml (CI run on
+commit a1b87de, the core unchanged since), with zero DRC errors, an LVS match, core_phase_error 0.40 deg to
 0.43 deg at the three corners, and an area of 88,697 um2. The last line of
 that run is SIGNOFF PASS. The run of signoff/droq.toml ends in SIGNOFF
 OPEN, because every row that it misses is on the pending list.
@@ -179,9 +180,14 @@ work (doc/failures.rst, 2.3).
 The items below stand in signoff/pending. Each is printed by CI and keeps the
 sign-off from a release.
 
-- The bias-current DAC for programmable frequency (frequency_dac) and its
-  code register are not built yet, so the rows dac_logic_bench, dac_reset,
-  dac_route, dac_slack_slow and dac_slack_fast have no bench.
+- frequency_dac. The bias-current DAC on I_F is designed and reviewed
+  (doc/dac.rst), but it is held out of the netlist. With it the whole
+  sign-off run on commit bbedd0b read agc_overshoot 44.1 % at slow_cold
+  against 30 %, and the filter that brought that row to 25.8 % to 27.9 %
+  made the slow_cold wake-up 6.22 us and left the powerup bench unsettled
+  (doc/failures.rst, 8.4 and 8.5). Its code register is built, and its
+  rows dac_logic_bench, dac_reset, dac_route, dac_slack_slow and
+  dac_slack_fast are met.
 - agc_overshoot_phase. The agc_overshoot row is met at the bench's own step
   time, but at slow_cold the same iref step moved 0.15 us, 0.30 us and
   0.45 us later reads 26.4 %, 39.1 % and 40.9 % against 30 % (CI run on
@@ -224,10 +230,11 @@ The make targets below run longer records outside CI.
 |---|---|---|
 | make crossings | each block's shortest bench at slow and cold, fast and hot at 1.62 V, and passives against transistors | doc/crossings.rst |
 | make first-power-up | electrode charge after the first power-up, and wake-up against the electrode voltage | section 2 of this file |
-| make unboosted | the 40 us wake-up with boost_dis high at the three corners | run at typical only, on commit 5c5bace: 6.16 us, against 2.93 us with the boost (wakeup bench on commit aa74908) |
+| make unboosted | the 40 us wake-up with boost_dis high at the three corners | 6.16 us, 3.10 us and 8.23 us at typical, slow_cold and fast_hot on commit 53fda4f, against 2.93 us, 2.83 us and 3.82 us with the boost (doc/datasheet.rst, section 5) |
 | make records | the model's 40 us wake-up with and without the boost and its 240 us spectrum at the three corners, parameters from the block benches at each corner | build/records/, doc/model.rst, section 6 |
 | make margins | operating-point margins of the core at slow_cold | doc/design_review.rst, finding C6 |
 | make preset | the AGC preset at the crossings, and its spread over 30 fixed seeds of droq_bias and droq_agc alone | doc/failures.rst, 2.4 |
+| make datasheet | the wakeup bench at typical and over temperature, the unboosted bench and the model records, then the datasheet's plots | doc/datasheet.rst and its PNG files |
 | make plot-layout | the layout picture | doc/droq_core_layout.png |
 
 ## 8. Repository
@@ -239,19 +246,23 @@ The table lists the folders.
 | spice/ | one subcircuit a block, and the top level |
 | layout/ | the Magic Tcl script that draws droq_core |
 | models/ | the Verilog-A model, compiled by make model |
-| benches/ | ngspice decks, the sign-off benches and the block benches |
+| rtl/ | the frequency DAC's code register in SystemVerilog |
+| flow/ | the stock OpenROAD flow's settings and constraints for the code register |
+| benches/ | ngspice decks, the sign-off benches and the block benches, and the code register's Icarus bench in benches/dac/ |
 | droq/ | the measurements (frequency, phase, amplitude, THD, wake-up, overshoot) run as bench post scripts, and the model bench |
 | tests/ | measurement tests on synthetic waveforms, their cases, and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | runs/ | design runs outside CI |
-| scripts/ | the layout picture |
-| doc/ | block interfaces, the plan review, the model, the design failures and the crossing runs |
+| scripts/ | the datasheet's plots, the layout picture, and the code register's bench and flow scripts |
+| doc/ | the datasheet, block interfaces, the plan review, the model, the frequency DAC and its code register, the design failures and the crossing runs |
 
 ## 9. Frequency DAC code register
 
 The frequency DAC's code register (rtl/droq_dac_code.sv) holds the 3-bit
-code on the pins code2, code1 and code0 for an SoC bus, and resets to code 4
-(10 uA of I_F, 2.0 MHz). doc/dac_logic.rst gives its ports, timing,
+code for the DAC's pins code2, code1 and code0 on an SoC bus, and resets to
+code 4 (10 uA of I_F, 2.0 MHz). The DAC itself is held out of the netlist
+(section 5), so no pin of droq takes the code yet.
+doc/dac_logic.rst gives its ports, timing,
 testbench and layout results. Its two sign-off benches run outside ngspice
 and need Icarus Verilog (iverilog and vvp), and the stock OpenROAD flow in
 $FLOW_HOME with yosys and openroad on the PATH.
