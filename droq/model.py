@@ -15,6 +15,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from droq import measure
+from droq.post import emit
 from droq.waveform import MeasurementError, read_wrdata
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -562,10 +563,6 @@ FIGURES = (("if_ua", lambda p, b: b["if"] * MICRO),
            ("t_ready_us", lambda p, b: p["t_ready"] * MICRO),
            ("t_arm_us", lambda p, b: p["t_arm"] * MICRO),
            ("t_join_us", lambda p, b: p["t_join"] * MICRO))
-
-
-def emit(name, value):
-    print(f"{name} = {value:.6g}")
 
 
 def emit_parameters(parameters, bias):

@@ -109,26 +109,31 @@ def save(figure, doc, name):
     print(f"wrote {path}")
 
 
+def finish_wakeup(figure, axes, ylabel, span):
+    """Style the boost and boost_dis panels alike, with the 6 us row marked."""
+    for axis, title in zip(axes, ("boost on", "boost_dis high")):
+        axis.axvline(6, color="0.5", lw=0.8, ls="--")
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("time after the enable edge (us)")
+        axis.set_xlim(*span)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel(ylabel)
+    axes[0].legend(fontsize=7, loc="lower right")
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+
+
 def plot_wakeup(runs, doc, commit):
     """I and Q after the enable edge, with and without boost, at typical."""
     boosted = os.path.join(runs, "wakeup", "spec", "wakeup", "typical")
     unboosted = os.path.join(runs, "unboosted", "spec", "unboosted", "typical")
     figure, axes = plt.subplots(1, 2, figsize=(WIDTH, HEIGHT), sharey=True)
-    for axis, folder, title in ((axes[0], boosted, "boost on"),
-                                (axes[1], unboosted, "boost_dis high")):
+    for axis, folder in zip(axes, (boosted, unboosted)):
         time, signals = transistor_wakeup(folder)
         edge = measure.edge_time(time, signals["en"], 0.5 * np.max(signals["en"]))
         keep = time >= edge - 0.5e-6
         axis.plot((time[keep] - edge) * MICRO, signals["iout_i"][keep] * MICRO, lw=0.6, label="iout_i")
         axis.plot((time[keep] - edge) * MICRO, signals["iout_q"][keep] * MICRO, lw=0.6, label="iout_q")
-        axis.axvline(6, color="0.5", lw=0.8, ls="--")
-        axis.set_title(title, fontsize=9)
-        axis.set_xlabel("time after the enable edge (us)")
-        axis.set_xlim(-0.5, 20)
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("output current (uA)")
-    axes[0].legend(fontsize=7, loc="lower right")
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    finish_wakeup(figure, axes, "output current (uA)", (-0.5, 20))
     footnote(figure, f"wakeup and unboosted benches at typical, drawn core extracted, other blocks schematic, commit {commit}")
     save(figure, doc, "wakeup_boost.png")
 
@@ -143,21 +148,14 @@ def model_record(runs, name):
 def plot_model_wakeup(runs, doc, commit):
     """Model records of 40 us wake-up with and without boost at each corner."""
     figure, axes = plt.subplots(1, 2, figsize=(WIDTH, HEIGHT), sharey=True)
-    for axis, mode, title in ((axes[0], "boost", "boost on"), (axes[1], "unboosted", "boost_dis high")):
+    for axis, mode in zip(axes, ("boost", "unboosted")):
         for corner in CORNERS:
             table = model_record(runs, f"wakeup_{mode}_{corner}.csv")
             time = table["time_s"]
             rate = measure.frequency(time, table["iout_i_a"], time[-1] - 4e-6, time[-1])[0]
             centres, amplitudes = measure.envelope(time, table["iout_i_a"], rate, time[0], time[-1])
             axis.plot((centres - ENABLE_MODEL) * MICRO, amplitudes * MICRO, lw=0.9, label=corner)
-        axis.axvline(6, color="0.5", lw=0.8, ls="--")
-        axis.set_title(title, fontsize=9)
-        axis.set_xlabel("time after the enable edge (us)")
-        axis.set_xlim(0, 40)
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("envelope of iout_i (uA)")
-    axes[0].legend(fontsize=7, loc="lower right")
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    finish_wakeup(figure, axes, "envelope of iout_i (uA)", (0, 40))
     footnote(figure, f"Verilog-A model, parameters from block benches at each corner (make records), commit {commit}")
     save(figure, doc, "wakeup_model.png")
 
