@@ -14,27 +14,27 @@ module droq_dac_code_tb;
     // I_F in uA and nominal frequency in MHz for each code
     function automatic real current_of(input logic [2:0] code);
         case (code)
-            3'd0:    return 7.5;
-            3'd1:    return 8.125;
-            3'd2:    return 8.75;
-            3'd3:    return 9.375;
+            3'd0:    return 8.0;
+            3'd1:    return 8.5;
+            3'd2:    return 9.0;
+            3'd3:    return 9.5;
             3'd4:    return 10.0;
-            3'd5:    return 10.625;
-            3'd6:    return 11.25;
-            default: return 11.875;
+            3'd5:    return 10.5;
+            3'd6:    return 11.0;
+            default: return 11.5;
         endcase
     endfunction
 
     function automatic real frequency_of(input logic [2:0] code);
         case (code)
-            3'd0:    return 1.644643;
-            3'd1:    return 1.736640;
-            3'd2:    return 1.826398;
-            3'd3:    return 1.914126;
+            3'd0:    return 1.733834;
+            3'd1:    return 1.802429;
+            3'd2:    return 1.869585;
+            3'd3:    return 1.935411;
             3'd4:    return 2.000000;
-            3'd5:    return 2.084173;
-            3'd6:    return 2.166774;
-            default: return 2.247920;
+            3'd5:    return 2.063437;
+            3'd6:    return 2.125795;
+            default: return 2.187140;
         endcase
     endfunction
 

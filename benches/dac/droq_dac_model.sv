@@ -14,7 +14,7 @@ module droq_dac_model (
 
     localparam real UNIT_UA     = 10.0;
     localparam real NOMINAL_MHZ = 2.0;
-    localparam real EXPONENT    = 0.68;
+    localparam real EXPONENT    = 0.64;
 
     // An unknown code reads as NaN, so every comparison with it fails.
     localparam logic [63:0] NOT_A_NUMBER = 64'h7ff8_0000_0000_0000;
@@ -34,7 +34,7 @@ module droq_dac_model (
             current_ua    = $bitstoreal(NOT_A_NUMBER);
             frequency_mhz = $bitstoreal(NOT_A_NUMBER);
         end else begin
-            ratio         = (12.0 + code) / 16.0;
+            ratio         = (16.0 + code) / 20.0;
             current_ua    = UNIT_UA * ratio;
             frequency_mhz = NOMINAL_MHZ * $pow(ratio, EXPONENT);
         end
