@@ -50,42 +50,8 @@ stay high over consecutive edges, and each edge then takes the data present
 at it. A strobe with unchanged data leaves the pins still. While rst_n is
 low the register holds code 4 and ignores clk, load and data.
 
-The DAC gives I_F = 10 uA x (12 + code) / 16. The nominal frequency in the
-table follows f = 2.0 MHz x (I_F / 10 uA)^0.68. That law was fitted to
-schematic runs of the oscillator at typical with I_F at 8, 10 and 12 uA
-(1.71, 1.99 and 2.23 MHz), which were not repeated for this note. The table
-gives the value of each code in the model of section 4.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - I_F (uA)
-     - Nominal frequency (MHz)
-   * - 0
-     - 7.5
-     - 1.645
-   * - 1
-     - 8.125
-     - 1.737
-   * - 2
-     - 8.75
-     - 1.826
-   * - 3
-     - 9.375
-     - 1.914
-   * - 4 (reset)
-     - 10.0
-     - 2.000
-   * - 5
-     - 10.625
-     - 2.084
-   * - 6
-     - 11.25
-     - 2.167
-   * - 7
-     - 11.875
-     - 2.248
+The DAC's law, I_F = 10 uA x (16 + code) / 20, and the nominal frequency
+of each code are given in the code table of doc/dac.rst, section 2.
 
 Every sign-off row of the oscillator runs at the default code 4. The other
 codes have no transistor run in sign-off.
@@ -125,10 +91,11 @@ their delay only bounds the wire to the pins.
 
 The testbench benches/dac/droq_dac_code_tb.sv drives the register and reads
 its pins through a model of the DAC (benches/dac/droq_dac_model.sv), which
-turns the code into I_F and the nominal frequency above. An unknown code
-gives an unknown I_F in the model. After each step the bench compares the
-pins with the code that it expects and the model's I_F and frequency with the
-table of section 2, to 1e-5 uA and 1e-5 MHz. It prints the number of failed
+turns the code into I_F and the nominal frequency of the code table in
+doc/dac.rst. An unknown code gives an unknown I_F in the model. After each
+step the bench compares the pins with the code that it expects and the
+model's I_F and frequency with its own copy of that table, to 1e-5 uA and
+1e-5 MHz. It prints the number of failed
 comparisons as failures. Inputs change on the falling edge of the 20 ns clock
 and are checked 1 ns after the rising edge. The table lists the steps in
 order.
@@ -179,8 +146,7 @@ Icarus (iverilog -g2012) and fails when the compile or the run fails or
 either count is missing. It is the command of the sign-off bench dac_logic.
 
 The results below come from `signoff sim signoff/droq.toml dac_logic` on
-commit 69763cd, a simulation of the RTL with Icarus 13. The same bench run by
-hand with Icarus 12 gave the same counts.
+commit 412b3a1, a simulation of the RTL with Icarus 13.
 
 .. list-table::
    :header-rows: 1

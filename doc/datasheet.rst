@@ -344,8 +344,9 @@ current at fast, 1.98 V and 85 C is 0.456 uA, most of it in the vr divider
 of 4.8 Mohm. A second enable 1 us after a 12 us burst settles in 3.66 us
 at worst over the corners, an enable dropped for 0.2 us during the boost in
 3.76 us, and a 0.15 us enable pulse followed by an enable in 3.76 us.
-A supply ramp from 0 V with en high settles 5.89 us at worst after vdd
-reaches 1.62 V.
+A supply ramp from 0 V in 10 us with en high settles 5.89 us at worst after
+vdd reaches 1.62 V. Faster ramps fail to settle within 6 us (1 us at
+typical, 5 us at slow_cold), so en should rise after vdd is up.
 
 10. Verilog-A model
 -------------------

@@ -549,3 +549,26 @@ monotonicity, the temperature drift of its ratio, its power-down leakage and
 the amplitude at codes 0 and 7 were also worked, and no fault was shown in
 them. A code change while the oscillator runs and the composite generator
 itself were not worked.
+
+8. Findings on the signed-off circuit
+-------------------------------------
+
+The cases below were found after the sign-off run of section 7's circuit.
+Severity L misleads a user without missing a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 4 40 25 25
+
+   * - ID
+     - Sev
+     - Failing case
+     - Fix
+     - State
+   * - S3
+     - L
+     - Power-up settling held only for a 10 us ramp, the register note gave
+       an old DAC law, and the supply-good trip exceeds 1.62 V at sf and
+       -20 C.
+     - Documents and the register bench's DAC model corrected
+     - Closed

@@ -67,8 +67,9 @@ XL15N settle runb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12
 * with en already high starts like an enable edge, with the holds, clamps and
 * AGC preset all reset first. XGD compares 13/18 of vdd with its own Vsg at
 * the current of an iref copy, which the bench feeds before vdd is up. The
-* trip is about 1.56 V at ss and -20 C and lower where the core needs less
-* headroom (1.29 V at ff and 85 C). The divider only draws with en high.
+* trip is about 1.56 V at ss and -20 C and 1.29 V at ff and 85 C. At sf and
+* -20 C it lies above 1.62 V, so the block stays powered down at the lowest
+* supply there. The divider only draws with en high.
 * It is kept near 0.85 Mohm, because a 3.3 Mohm divider added 55 ns to the
 * ready delay of every enable.
 XGEP enb   en    vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -55,7 +55,7 @@ The table gives each pin of the droq subcircuit with what it needs.
 
 | Pin | Direction | Level | Needs |
 |---|---|---|---|
-| vdd | supply | 1.62 V to 1.98 V | about 470 uA settled at typical (CI run on a1b87de); a ramp from 0 V with en high restarts as an enable edge once a supply-good detector trips (about 1.56 V at ss and -20 C) |
+| vdd | supply | 1.62 V to 1.98 V | about 470 uA settled at typical (CI run on a1b87de); a ramp from 0 V with en high restarts as an enable edge once a supply-good detector trips (about 1.56 V at ss and -20 C), for a ramp of 10 us. At sf and -20 C the detector trips above 1.62 V, so the block stays powered down at the lowest supply there (skewed corner, not signed off) |
 | vss | supply | 0 V | substrate and ground |
 | en | input | CMOS, vss or vdd | high runs, low powers down; ready rises about 0.1 us later than the 0.39 us to 0.72 us after the rising edge that make crossings measured before the ready capacitor grew to 0.59 pF (bias_block, doc/failures.rst 4.17), and 0.75 us to 0.80 us after the supply-good trip in the powerup bench (CI run on a1b87de) |
 | boost_dis | input | CMOS, vss or vdd | low for normal use; high removes the boost for the unboosted comparison |
@@ -150,7 +150,7 @@ marked pending stand in signoff/pending (section 5).
 | bias_startup | -3 to 3 % | 0.786 % at typical | -0.717 to 0.786 % | met |
 | slope_startup | -3 to 3 % | 0.015 % at typical | 0.000 to 0.015 % | met |
 | if_mismatch | at most 2 % sigma/mean | 1.3 % at typical, sigma/mean of 30 samples | | met |
-| powerup_wakeup | at most 6 us | 5.89 us at typical | 1.56 to 5.89 us | met |
+| powerup_wakeup (10 us ramp) | at most 6 us | 5.89 us at typical | 1.56 to 5.89 us | met |
 | reenable_wakeup | at most 6 us | 3.76 us at fast_hot | 1.41 to 3.76 us | met |
 | short_enable_wakeup | at most 6 us | 3.76 us at fast_hot | 2.77 to 3.76 us | met |
 | agc_overshoot_phase | at most 30 % | 40.9 % at slow_cold step_at=10.45u | 3.81 to 40.9 % | missed (pending) |
@@ -273,7 +273,7 @@ $FLOW_HOME with yosys and openroad on the PATH.
 | make dac-flow | the stock flow on sky130hd and the slack at its slow and fast Liberty corners (bench dac_flow), about 1.5 min |
 
 In `signoff sim` of each bench the testbench gave 0 failures and 0 unknown
-outputs (commit 69763cd), and the routed register gave 0 route violations and
+outputs (commit 412b3a1), and the routed register gave 0 route violations and
 a worst slack of 0.5699 ns at the slow corner and 0.1695 ns at the fast one
 (commit 85f5634, whose register and flow files are unchanged since).
 The folders rtl/, benches/dac/ and flow/dac_code/ hold the register, its
