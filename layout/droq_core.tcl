@@ -82,8 +82,8 @@ proc device_cell {kind w l} {
 # Rows run from the centre line outward.
 set cdta_rows {
     n1 {
-        {ma1  n 3   1    x    z    sm   vss}
-        {ma2  n 3   1    xb   vr   sm   vss}
+        {ma1  n 3.55 1.5 x    z    sm   vss}
+        {ma2  n 3.55 1.5 xb   vr   sm   vss}
         {mc1  n 4   1    p    z    sc   vss}
         {mc2  n 4   1    n    vr   sc   vss}
         {ml1  n 2   4    n    z    sl   vss}
@@ -101,6 +101,7 @@ set cdta_rows {
         {mdc2 n 8   0.5  zd   vr   zdc  vss}
         {mp3  n 1   2    gp   ibf  vss  vss}
         {mn3  n 1   2    gn   ibf  vss  vss}
+        {mfn  n 1   2    fb   ibf  vss  vss}
         {mofm n 1   0.15 gm   pd   vss  vss}
         {mpdn n 0.5 0.15 pdb  pd   vss  vss}
     }
@@ -111,6 +112,10 @@ set cdta_rows {
         {mpdp p 1   0.35 pdb  pd   vdd  vdd}
         {mofp p 1   0.35 gp   pdb  vdd  vdd}
         {mofn p 1   0.35 gn   pdb  vdd  vdd}
+        {mfu  p 1   0.35 fb   pdb  vdd  vdd}
+        {mfd  p 4   4    fb   fb   vdd  vdd}
+        {mfp  p 4   4    p    fb   vdd  vdd}
+        {mfq  p 4   4    n    fb   vdd  vdd}
     }
     p1 {
         {mnx1 p 30  1    vdd  gn   vdd  vdd}
@@ -132,7 +137,7 @@ set cdta_rows {
 set cdta_nets(1) {p x2b n x2 z z1 zo iout_i zd zd_i x x1 xb x1b}
 set cdta_nets(2) {p x1 n x1b z z2 zo iout_q zd zd_q x x2 xb x2b}
 set shared_nets {vdd vss vr ibf ibc pd ready}
-set internal_nets {pdb gp gn gm zc zoc zdc sm sl sc}
+set internal_nets {pdb gp gn gm zc zoc zdc sm sl sc fb}
 
 proc net_of {cdta role} {
     global cdta_nets shared_nets internal_nets
@@ -156,17 +161,17 @@ proc cdta_row {cdta row} {
 }
 
 # I_F mirror: the diode pair at the centre, the main tails of the two CDTAs
-# interleaved so each keeps its centroid within a fifth of a unit of it, the
+# in A B B A A B order mirrored about it, so both share its centroid, the
 # loss tails and dummies at the ends. The I_C mirror likewise.
 proc unit {name drain gate} { return [list $name n 2 2 $drain $gate vss vss] }
 set dummy_f [list xdf n 2 2 vss vss vss vss]
 set ibf_row [list $dummy_f \
-    [unit x1_mlt cdta1_sl ibf] [unit x2_mat1 cdta2_sm ibf] [unit x1_mat1 cdta1_sm ibf] \
+    [unit x1_mlt cdta1_sl ibf] [unit x1_mat1 cdta1_sm ibf] [unit x2_mat1 cdta2_sm ibf] \
     [unit x2_mat2 cdta2_sm ibf] [unit x1_mat2 cdta1_sm ibf] [unit x1_mat3 cdta1_sm ibf] \
-    [unit xmf1 ibf ibf] [unit xmf2 ibf ibf] \
-    [unit x2_mat3 cdta2_sm ibf] [unit x2_mat4 cdta2_sm ibf] [unit x1_mat4 cdta1_sm ibf] \
-    [unit x2_mat5 cdta2_sm ibf] [unit x1_mat5 cdta1_sm ibf] [unit x2_mlt cdta2_sl ibf] \
-    $dummy_f]
+    [unit x2_mat3 cdta2_sm ibf] [unit xmf1 ibf ibf] [unit xmf2 ibf ibf] \
+    [unit x2_mat4 cdta2_sm ibf] [unit x1_mat4 cdta1_sm ibf] [unit x1_mat5 cdta1_sm ibf] \
+    [unit x2_mat5 cdta2_sm ibf] [unit x2_mat6 cdta2_sm ibf] [unit x1_mat6 cdta1_sm ibf] \
+    [unit x2_mlt cdta2_sl ibf] $dummy_f]
 set ibc_row [list \
     [list xmfo n 1 0.15 ibf pd vss vss] $dummy_f \
     [unit x1_mct cdta1_sc ibc] [unit xmc1 ibc ibc] [unit x2_mct cdta2_sc ibc] \

@@ -127,11 +127,13 @@ XM8    ctl    fc     vcp    vss  sky130_fd_pr__nfet_01v8 W=0.5  L=2    ad=0.145 
 * Integrator and output
 * ----------------------------------------------------------------------------
 
-* The zero sits near 0.5 Mrad/s, half the amplitude loop crossover.
+* The zero sits near 0.46 Mrad/s, a third of the amplitude loop crossover.
+* Hold C_agc near 4.9 pF. At 4.5 pF the loop margin read 44.6 deg at
+* slow_cold, and at 5.4 pF the step overshoot there read 36 %.
 * C_agc returns to vdd so that a supply step moves the gate with the source.
 XRZ    ctl    cap    vss  sky130_fd_pr__res_high_po W=0.35 L=440                                          $ 440 kohm
-XCA1   cap    vdd         sky130_fd_pr__cap_mim_m3_1 W=33.5 L=33.5                                        $ 2.25 pF unit
-XCA2   cap    vdd         sky130_fd_pr__cap_mim_m3_1 W=33.5 L=33.5
+XCA1   cap    vdd         sky130_fd_pr__cap_mim_m3_1 W=35.1 L=35.1                                        $ 2.46 pF unit
+XCA2   cap    vdd         sky130_fd_pr__cap_mim_m3_1 W=35.1 L=35.1
 XMP1   ctl    pdb    vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ I_C off in power-down
 
 * I_C source. The cascode gives XMO the drain voltage of its copies, so the

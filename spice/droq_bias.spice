@@ -152,9 +152,9 @@ XO10 ibf   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 p
 * ----------------------------------------------------------------------------
 
 * I_F is 10 uA from iref plus I_P - I_C. At fixed current the main loop gm
-* falls about 0.2 %/K, so I_F must rise about 0.42 %/K. I_C (about 13 uA)
+* falls about 0.2 %/K, so I_F must rise about 0.42 %/K. I_C (about 14 uA)
 * is the weak-inversion Vgs of XTC across the XTRC string and falls with
-* temperature. I_P (about 12.5 uA) is the Vgs difference of XTC and the eight
+* temperature. I_P (about 13.6 uA) is the Vgs difference of XTC and the eight
 * XTP units across the XTRP string and rises. Both scale as 1/R, so the
 * resistor corner scales the slope but not I_F near 27 C, where they cancel.
 
@@ -173,40 +173,41 @@ XTPR  tgate run   vdd  vdd sky130_fd_pr__pfet_01v8 W=1  L=0.35 ad=0.29 as=0.29 p
 * which leads I_P while tref rises, never starves ibf at enable.
 XTK   ibf   tref  vss  vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
 
-* I_C resistor, thirty-two units. The units are 3.16 um, not 3.125 um, to
-* restore the 1 % of I_F that the longer mirror units cost.
-XTRC1  tref  tc1   vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC2  tc1   tc2   vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC3  tc2   tc3   vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC4  tc3   tc4   vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC5  tc4   tc5   vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC6  tc5   tc6   vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC7  tc6   tc7   vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC8  tc7   tc8   vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC9  tc8   tc9   vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC10 tc9   tc10  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC11 tc10  tc11  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC12 tc11  tc12  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC13 tc12  tc13  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC14 tc13  tc14  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC15 tc14  tc15  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC16 tc15  tc16  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC17 tc16  tc17  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC18 tc17  tc18  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC19 tc18  tc19  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC20 tc19  tc20  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC21 tc20  tc21  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC22 tc21  tc22  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC23 tc22  tc23  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC24 tc23  tc24  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC25 tc24  tc25  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC26 tc25  tc26  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC27 tc26  tc27  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC28 tc27  tc28  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC29 tc28  tc29  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC30 tc29  tc30  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC31 tc30  tc31  vss sky130_fd_pr__res_high_po W=1 L=3.16
-XTRC32 tc31  vss   vss sky130_fd_pr__res_high_po W=1 L=3.16
+* I_C resistor, thirty-two units. The 2.78 um units here and the 2.5 um
+* units of XTRP set the slope that the L 1.5 main pair needs; their ratio
+* keeps I_F near 10 uA at 27 C.
+XTRC1  tref  tc1   vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC2  tc1   tc2   vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC3  tc2   tc3   vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC4  tc3   tc4   vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC5  tc4   tc5   vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC6  tc5   tc6   vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC7  tc6   tc7   vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC8  tc7   tc8   vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC9  tc8   tc9   vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC10 tc9   tc10  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC11 tc10  tc11  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC12 tc11  tc12  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC13 tc12  tc13  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC14 tc13  tc14  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC15 tc14  tc15  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC16 tc15  tc16  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC17 tc16  tc17  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC18 tc17  tc18  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC19 tc18  tc19  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC20 tc19  tc20  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC21 tc20  tc21  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC22 tc21  tc22  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC23 tc22  tc23  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC24 tc23  tc24  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC25 tc24  tc25  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC26 tc25  tc26  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC27 tc26  tc27  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC28 tc27  tc28  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC29 tc28  tc29  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC30 tc29  tc30  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC31 tc30  tc31  vss sky130_fd_pr__res_high_po W=1 L=2.78
+XTRC32 tc31  vss   vss sky130_fd_pr__res_high_po W=1 L=2.78
 
 * I_P, eight units of XTC on seven resistor units, copied 1:2 into ibf
 XTP1  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
@@ -217,13 +218,13 @@ XTP5  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  p
 XTP6  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
 XTP7  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
 XTP8  ptat  tref  psrc vss sky130_fd_pr__nfet_01v8 W=20 L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58
-XTRP1  psrc  pc1   vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRP2  pc1   pc2   vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRP3  pc2   pc3   vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRP4  pc3   pc4   vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRP5  pc4   pc5   vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRP6  pc5   pc6   vss sky130_fd_pr__res_high_po W=1 L=3.125
-XTRP7  pc6   vss   vss sky130_fd_pr__res_high_po W=1 L=3.125
+XTRP1  psrc  pc1   vss sky130_fd_pr__res_high_po W=1 L=2.5
+XTRP2  pc1   pc2   vss sky130_fd_pr__res_high_po W=1 L=2.5
+XTRP3  pc2   pc3   vss sky130_fd_pr__res_high_po W=1 L=2.5
+XTRP4  pc3   pc4   vss sky130_fd_pr__res_high_po W=1 L=2.5
+XTRP5  pc4   pc5   vss sky130_fd_pr__res_high_po W=1 L=2.5
+XTRP6  pc5   pc6   vss sky130_fd_pr__res_high_po W=1 L=2.5
+XTRP7  pc6   vss   vss sky130_fd_pr__res_high_po W=1 L=2.5
 XTD   ptat  ptat  psup vdd sky130_fd_pr__pfet_01v8 W=16 L=8    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ L 8, its Vth mismatch reaches I_F twice over
 XTO1  ibf   ptat  psup vdd sky130_fd_pr__pfet_01v8 W=16 L=8    ad=4.64 as=4.64 pd=32.58 ps=32.58
 XTO2  ibf   ptat  psup vdd sky130_fd_pr__pfet_01v8 W=16 L=8    ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -251,19 +252,19 @@ XO9  iba   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 p
 * Slope copy for the AGC preset
 * ----------------------------------------------------------------------------
 
-* ibs is two reference units less half of the XTRC current, about 3.4 uA
+* ibs is two reference units less the tref2 string current, about 3.4 uA
 * near 27 C. It rises with temperature and is higher at the high resistor
 * corner, as the balance I_C of the condition pairs is, and the AGC presets
 * I_C from it and from iba.
 XO11 ibs   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 XO12 ibs   pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16   L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* Half of the XTRC current: a second follower at the current density of XTF
-* holds tref2 at tref, across a string of twice the units. Its own string
-* keeps the copy off tref, so I_F and the slope loop do not see it.
+* tref2 string current: a second follower near the current density of XTF
+* holds tref2 at tref. Its own string keeps the copy off tref, so I_F and
+* the slope loop do not see it.
 XTF2  ibs   tgate tref2 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58  $ half of XTF, 6.4 uA
 
-* tref2 string, sixty-four XTRC units
+* tref2 string, sixty-four units of 3.16 um
 XTRS01 tref2 s1    vss sky130_fd_pr__res_high_po W=1 L=3.16
 XTRS02 s1    s2    vss sky130_fd_pr__res_high_po W=1 L=3.16
 XTRS03 s2    s3    vss sky130_fd_pr__res_high_po W=1 L=3.16

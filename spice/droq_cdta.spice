@@ -74,13 +74,22 @@ XMDC2  zd   vr   zdc  vss  sky130_fd_pr__nfet_01v8 W=8    L=0.5  ad=2.32 as=2.32
 * into the next CDTA's p and n inputs, so the tail current cancels in the
 * difference and the full device gm reaches the next z node without a
 * folding stage.
-XMA1   x    z    sm   vss  sky130_fd_pr__nfet_01v8 W=3    L=1    ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 126 uS at 12.5 uA
-XMA2   xb   vr   sm   vss  sky130_fd_pr__nfet_01v8 W=3    L=1    ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMAT1  sm   ibf  vss  vss  sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58   $ five units, 25 uA
+XMA1   x    z    sm   vss  sky130_fd_pr__nfet_01v8 W=3.55 L=1.5  ad=1.03 as=1.03 pd=7.68 ps=7.68   $ 123 uS at 14 uA, L 1.5 for HD3
+XMA2   xb   vr   sm   vss  sky130_fd_pr__nfet_01v8 W=3.55 L=1.5  ad=1.03 as=1.03 pd=7.68 ps=7.68
+XMAT1  sm   ibf  vss  vss  sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58   $ six units, 30 uA
 XMAT2  sm   ibf  vss  vss  sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMAT3  sm   ibf  vss  vss  sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMAT4  sm   ibf  vss  vss  sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMAT5  sm   ibf  vss  vss  sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAT6  sm   ibf  vss  vss  sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Feed the sixth tail unit's 2.5 uA per drain back into p and n, so XMP1
+* and XMN1, and with them the Z copies, keep the current of five units.
+XMFN   fb   ibf  vss  vss  sky130_fd_pr__nfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half unit, 2.5 uA
+XMFD   fb   fb   vdd  vdd  sky130_fd_pr__pfet_01v8 W=4    L=4    ad=1.16 as=1.16 pd=8.58 ps=8.58   $ L 4 for matching
+XMFP   p    fb   vdd  vdd  sky130_fd_pr__pfet_01v8 W=4    L=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFQ   n    fb   vdd  vdd  sky130_fd_pr__pfet_01v8 W=4    L=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFU   fb   pdb  vdd  vdd  sky130_fd_pr__pfet_01v8 W=1    L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ feed off in power-down
 
 * Loss gL, from I_F, into n. Keep this pair more linear than the condition
 * pair: when it compressed first, the loss fell with amplitude and the

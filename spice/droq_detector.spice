@@ -540,8 +540,9 @@ XJON   joined joinb vss  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0
 * Boost
 * ----------------------------------------------------------------------------
 
-* I_B, three of ten units of the ibb diode, so the boosted growth stays near
-* 0.07 omega0. It flows into ibc until the latch sets and then stops.
+* I_B, two of ten units of the ibb diode. It flows into ibc until the latch
+* sets and then stops. Keep it at two: with three, the envelope overshot
+* further after the latch and the power-up wake-up missed 6 us.
 XBB01  ibb   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78     $ wide so the tail keeps saturation at slow_cold
 XBB02  ibb   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
 XBB03  ibb   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
@@ -553,9 +554,8 @@ XBB08  ibb   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0
 XBB09  ibb   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
 XBB10  ibb   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
 XBBZ   ibb   pdb   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XBT1   bst   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78     $ 1.5 uA
+XBT1   bst   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78     $ 1.0 uA
 XBT2   bst   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
-XBT3   bst   ibb   vdd   vdd sky130_fd_pr__pfet_01v8 W=1.6  L=1    ad=0.464 as=0.464 pd=3.78 ps=3.78
 XSPR   ibc   done  bst   vdd sky130_fd_pr__pfet_01v8 W=4    L=0.35 ad=1.16  as=1.16  pd=8.58 ps=8.58     $ boost switch
 
 * estimated wire loads on the bias and reference nets
