@@ -21,7 +21,7 @@ section 3.
    * - droq_cdta
      - regulated p and n inputs (flipped voltage followers), Z stage with z, a
        2x output copy and a 2x detector copy, main, loss and condition
-       transconductors
+       transconductors, a PMOS feed that returns the main tail's sixth unit
      - vdd vss p n z zo zd x xb vr ibf ibc pd
    * - droq_core
      - CDTA1, CDTA2, C1, C2, kick capacitor, z clamps, I_F and I_C mirror
@@ -73,7 +73,7 @@ typical.
      - droq_bias
      - droq_detector
      - 5 uA sunk from the detector's PMOS diode, off with boost_dis or pd;
-       the detector mirrors 0.3 of it as I_B = 1.5 uA
+       the detector mirrors 0.2 of it as I_B = 1.0 uA
    * - iref2
      - droq_bias
      - droq_detector
@@ -89,7 +89,7 @@ typical.
    * - ibs
      - droq_bias
      - droq_agc
-     - 3.4 uA sourced, two reference units less half of the XTRC current of
+     - 3.4 uA sourced, two reference units less the tref2 string current of
        the slope cell; 2.0 uA to 4.5 uA over the crossings, higher at high
        temperature and with high resistors (agc_preset bench)
    * - ibc
@@ -114,7 +114,7 @@ typical.
    * - pd, ready, kick
      - droq_bias
      - all
-     - full-swing logic; ready rises 0.39 us to 0.72 us after en over the
+     - full-swing logic; ready rises 0.48 us to 0.86 us after en over the
        crossings (bias_block in make crossings)
    * - zd_i, zd_q
      - droq_core

@@ -122,43 +122,43 @@ that the row runs, and typical is the typical corner at 1.80 V and 27 C.
      - Max
      - Limit
    * - frequency, corners and crossings
-     - 1.715 MHz
-     - 1.994 MHz
-     - 2.283 MHz
+     - 1.713 MHz
+     - 1.992 MHz
+     - 2.255 MHz
      - 1.70 to 2.30 MHz
    * - wake-up from the enable edge
-     - 2.50 us
-     - 2.93 us
-     - 4.05 us
+     - 1.75 us
+     - 3.39 us
+     - 4.48 us
      - 6 us
    * - peak current of iout_i
-     - 18.83 uA
-     - 19.03 uA
+     - 18.78 uA
+     - 19.00 uA
      - 19.58 uA
      - 17 to 23 uA
    * - peak current of iout_q
-     - 18.95 uA
-     - 19.13 uA
+     - 18.91 uA
+     - 19.09 uA
      - 19.65 uA
      - 17 to 23 uA
    * - quadrature error, corners
-     - 0.116 deg
-     - 0.135 deg
-     - 0.170 deg
+     - 0.124 deg
+     - 0.148 deg
+     - 0.193 deg
      - 2 deg
    * - THD of iout_i, corners
-     - -43.5 dBc
-     - -39.7 dBc
-     - -35.7 dBc
+     - -44.6 dBc
+     - -41.5 dBc
+     - -38.2 dBc
      - -34 dBc
    * - THD of iout_q, corners
-     - -44.4 dBc
-     - -39.5 dBc
-     - -35.2 dBc
+     - -45.7 dBc
+     - -41.6 dBc
+     - -37.9 dBc
      - -34 dBc
    * - supply current, settled
      -
-     - 470 uA
+     - 488 uA
      -
      - 500 uA at typical
    * - power-down current, fast, 1.98 V, 85 C
@@ -172,30 +172,30 @@ that the row runs, and typical is the typical corner at 1.80 V and 27 C.
      - 2.77 %
      - -5 to 5 %
    * - output DC headroom to the copies' compliance, corners
-     - 200 mV
-     - 335 mV
-     - 451 mV
+     - 198 mV
+     - 334 mV
+     - 452 mV
      - 0 mV
    * - amplitude overshoot after a +5 % iref step, corners
-     - 3.80 %
-     - 3.80 %
-     - 26.6 %
+     - 4.77 %
+     - 4.77 %
+     - 6.78 %
      - 30 %
    * - AGC loop phase margin, corners
-     - 49.4 deg
-     - 51.6 deg
-     - 51.6 deg
+     - 46.3 deg
+     - 47.8 deg
+     - 50.3 deg
      - 45 deg
    * - input loop phase margin, corners
-     - 54.1 deg
-     - 54.8 deg
-     - 80.5 deg
+     - 52.2 deg
+     - 53.0 deg
+     - 79.4 deg
      - 45 deg
 
 The frequency is the main transconductance against the z capacitance, so it
-follows the MIM corner and the mobility. It reads 1.715 MHz at slow_cold and
-2.283 MHz at fast_hot, inside the 1.70 MHz to 2.30 MHz row with little room
-at both ends. The untrimmed spread misses the stretch row of 1.88 MHz to
+follows the MIM corner and the mobility. It reads 1.725 MHz at slow_cold and
+2.255 MHz at fast_hot, and 1.713 MHz at its lowest crossing, inside the
+1.70 MHz to 2.30 MHz row with little room at the low end. The untrimmed spread misses the stretch row of 1.88 MHz to
 2.12 MHz, which gates nothing.
 
 5. Wake-up with and without boost
@@ -222,35 +222,35 @@ Verilog-A model over 40 us at each corner (make records).
      - fast_hot
      - Source
    * - with boost
-     - 2.93 us
-     - 2.83 us
-     - 3.82 us
+     - 3.39 us
+     - 3.30 us
+     - 2.18 us
      - sign-off run, extracted core
    * - with boost_dis high
-     - 6.16 us
-     - 3.10 us
-     - 8.23 us
+     - 6.27 us
+     - 2.91 us
+     - 8.24 us
      - unboosted bench in make datasheet, extracted core
    * - with boost, 40 us record
-     - 3.01 us
-     - 3.29 us
-     - 3.17 us
+     - 2.54 us
+     - 2.90 us
+     - 2.37 us
      - model
    * - with boost_dis high, 40 us record
-     - 7.80 us
-     - 7.58 us
-     - 7.65 us
+     - 7.98 us
+     - 7.72 us
+     - 7.90 us
      - model
 
 .. image:: wakeup_model.png
 
-The boost halves the wake-up of the transistors at typical and fast_hot. At
-slow_cold the AGC preset lies above balance, so the unboosted start grows
-almost as fast and settles in 3.10 us. Without the boost the specification's
-6 us is missed at typical and fast_hot. The model follows the boosted start
-within 0.1 us at typical, and settles later than the transistors without
-boost, because its growth without boost rests on the AGC preset and
-integrator alone (doc/model.rst, section 7).
+The boost roughly halves the wake-up of the transistors at typical and
+fast_hot. At slow_cold the AGC preset lies above balance, so the unboosted
+start grows as fast and settles in 2.91 us. Without the boost the
+specification's 6 us is missed at typical and fast_hot. With the boost the
+model settles 0.85 us before the transistors at typical, and without boost
+it settles later than they do, because its growth without boost rests on the
+AGC preset and integrator alone (doc/model.rst, section 7).
 
 6. Frequency and spectrum
 -------------------------
@@ -258,8 +258,8 @@ integrator alone (doc/model.rst, section 7).
 The figure gives the settled frequency against temperature at each corner's
 supply, from the wakeup bench run at -20 C, 5 C, 27 C, 55 C and 85 C (make
 datasheet). I_F carries a temperature slope that holds the main
-transconductance, so at typical the frequency stays within 1.928 MHz and
-2.002 MHz over the range.
+transconductance, so at typical the frequency stays within 1.941 MHz and
+1.992 MHz over the range.
 
 .. image:: frequency_temperature.png
 
@@ -307,31 +307,31 @@ the mean less and plus three sigma of each.
      - Mean + 3 sigma
      - Limit
    * - quadrature error
-     - -0.588 deg
-     - 0.311 deg
+     - -0.527 deg
+     - 0.216 deg
      - -3 to 3 deg
    * - peak current of iout_i
-     - 17.81 uA
-     - 20.44 uA
+     - 17.67 uA
+     - 20.23 uA
      - 17 to 23 uA
    * - peak current of iout_q
-     - 18.03 uA
-     - 20.46 uA
+     - 17.80 uA
+     - 20.29 uA
      - 17 to 23 uA
    * - wake-up
-     - 1.48 us
-     - 4.75 us
+     - -0.09 us
+     - 5.79 us
      - 6 us
    * - detector reading
      - -1.32 %
      - 3.72 %
      - -5 to 5 %
    * - output DC headroom
-     - 186 mV
-     - 430 mV
+     - 152 mV
+     - 436 mV
      - 0 mV
 
-The spread of I_F over 30 seeds of droq_bias alone is 1.33 % sigma over
+The spread of I_F over 30 seeds of droq_bias alone is 1.32 % sigma over
 mean, and the AGC input offset is 4.71 mV sigma.
 
 9. Power-down
@@ -341,10 +341,10 @@ With en low every branch but the vr divider is gated, the clamps hold both
 z nodes at vr, and the output DC resistors stay connected so that the
 electrode capacitors keep their charge between bursts. The power-down
 current at fast, 1.98 V and 85 C is 0.456 uA, most of it in the vr divider
-of 4.8 Mohm. A second enable 1 us after a 12 us burst settles in 3.66 us
+of 4.8 Mohm. A second enable 1 us after a 12 us burst settles in 2.57 us
 at worst over the corners, an enable dropped for 0.2 us during the boost in
-3.76 us, and a 0.15 us enable pulse followed by an enable in 3.76 us.
-A supply ramp from 0 V in 10 us with en high settles 5.89 us at worst after
+3.55 us, and a 0.15 us enable pulse followed by an enable in 3.34 us.
+A supply ramp from 0 V in 10 us with en high settles 5.24 us at worst after
 vdd reaches 1.62 V. Faster ramps fail to settle within 6 us (1 us at
 typical, 5 us at slow_cold), so en should rise after vdd is up.
 
@@ -366,9 +366,9 @@ table gives the figures of the sign-off run.
      - fast_hot
      - Limit
    * - freq_error_pct, model against transistors
-     - 0.139 %
-     - 0.432 %
-     - 0.276 %
+     - 0.178 %
+     - 0.277 %
+     - 0.325 %
      - 3 %
 
 11. Layout
@@ -376,11 +376,10 @@ table gives the figures of the sign-off run.
 
 droq_core, the two CDTAs with their z capacitors, the kick capacitor, the vr
 decoupling and the common-centroid bias mirrors, is drawn by layout/droq_core.tcl
-from the kit's device generators in Magic. It measures 88,697 um2, with zero
+from the kit's device generators in Magic. It measures 90,378 um2, with zero
 DRC errors and an LVS match in its own sign-off (signoff/droq_core.toml), and
-its quadrature error on bench bias after extraction is 0.405 deg to
-0.429 deg over the corners (CI run on commit a1b87de, the core unchanged
-since). The bias, detector and AGC blocks are not
+its quadrature error on bench bias after extraction is 0.426 deg to
+0.447 deg over the corners (run on commit 4f6e721). The bias, detector and AGC blocks are not
 drawn.
 
 .. image:: droq_core_layout.png
@@ -389,21 +388,21 @@ drawn.
 -----------------------
 
 The figures of sections 4, 5, 8, 9 and 10 come from `signoff run
-signoff/droq.toml` on the sources of commit 53fda4f, which ended SIGNOFF
-OPEN with agc_overshoot_phase its only miss. The model records
+signoff/droq.toml` on the sources of commit 4f6e721, which ended SIGNOFF
+OPEN with the four follower loop rows its only misses. The model records
 come from make records, and the temperature sweep and the unboosted runs from
 make datasheet, on the same sources.
 
 The items below stand in signoff/pending, so the sign-off of
 signoff/droq.toml ends open rather than passed:
 
-- agc_overshoot_phase. The +5 % iref step moved 0.15 us, 0.30 us and
-  0.45 us later overshoots 26.4 %, 39.1 % and 40.9 % at slow_cold against 30 %, while the
-  bench's own step time meets the agc_overshoot row.
 - frequency_dac. The DAC of section 7 is held out of the netlist.
+- follower_i_loop_margin, follower_q_loop_margin and their crossing rows.
+  The class-AB followers on zd_i and zd_q in droq_detector have almost no
+  phase margin (README, section 5).
 - first_power_up. An enable within about 31 ms of the first power-up does
   not settle in 6 us while the electrode capacitors charge from 0 V
   (README, section 2).
 - crossings_slow_cold_passives_low. At ss, 1.62 V and -20 C with low
-  resistors and MIM, outside the sign-off corners' crossings, the frequency
-  is 1.680 MHz and THD -29.9 dBc (doc/crossings.rst).
+  resistors and MIM, outside the sign-off corners' crossings, THD is
+  -33.0 dBc (doc/crossings.rst).

@@ -554,7 +554,8 @@ itself were not worked.
 -------------------------------------
 
 The cases below were found after the sign-off run of section 7's circuit.
-Severity L misleads a user without missing a row.
+Severity H misses a row at every corner, M misses one at one corner, and L
+misleads a user without missing a row.
 
 .. list-table::
    :header-rows: 1
@@ -565,6 +566,20 @@ Severity L misleads a user without missing a row.
      - Failing case
      - Fix
      - State
+   * - S1
+     - M
+     - THD of both outputs missed -34 dBc at ff, 1.62 V, -20 C, which no
+       THD row held.
+     - Main pair W 3.55 L 1.5 on six tail units with a feed, and THD rows
+       at the crossings
+     - Closed
+   * - S2
+     - H
+     - The detector's input followers had -3 to 10 deg of phase margin over
+       the corners and crossings, and no row measured them.
+     - Follower loop rows added; the compensation tried failed
+       detector_error_mismatch
+     - Open, pending
    * - S3
      - L
      - Power-up settling held only for a 10 us ramp, the register note gave

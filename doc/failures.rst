@@ -80,6 +80,45 @@ extracted core.
    capacitor units went from 34.1 um to 33.84 um square to centre the
    frequency.
 
+1.11 Main pair distortion at ff, 1.62 V, -20 C
+   Held at the crossings, the THD rows missed at ff with its low passives,
+   1.62 V and -20 C. iout_i read -33.4 dBc and iout_q -33.0 dBc (wakeup
+   bench on commit 31f18db, drawn core extracted, other blocks schematic).
+   There I_F is 6.6 uA and the five main tail units carry 16.5 uA, of
+   which the z swing for a 20 uA output takes 10 uA peak, so the main
+   pair's third harmonic dominated. Each output copies the capacitor
+   current, which raises harmonic k of z by k. The table gives the changes
+   that were run, each on an uncommitted copy of commit 1c30a67 with the
+   drawn core extracted unless the schematic is named.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Result
+      * - output and detector copies of three units, with a PMOS feed
+        - THD -39.5 dBc at the failing crossing, but the balance I_C fell
+          28 % and the wake-up read 7.5 us to 8.8 us. With 33 preset copies
+          it read 2.67 us, 4.95 us and 6.37 us, the last at the failing
+          crossing.
+      * - main pair W 1.33 L 0.5 on six tail units, with a feed
+        - Worst THD -36.0 dBc on the schematic, but 1.708 MHz on the
+          schematic and about 1.68 MHz extracted at ss, 1.62 V, 85 C.
+      * - main pair W 3.55 L 1.5 on six tail units, with a feed
+        - Worst THD -35.9 dBc, but gm_temperature 2.34 % against 2 %. With
+          the slope cell's units at 2.78 um and 2.5 um it read 1.70 %, and
+          the power-up wake-up at typical 6.78 us against 6 us.
+      * - the same, with I_B of 2.5 units or 25 preset copies
+        - Power-up wake-up 6.19 us and 7.23 us.
+      * - the same, with I_B of two units
+        - Power-up wake-up 5.44 us.
+
+   The last is built, with C_agc at 4.9 pF (2.5). The sign-off run on
+   commit 4f6e721 reads THD -36.3 dBc and -36.1 dBc at the failing
+   crossing and -38.2 dBc and -37.9 dBc at worst over the corners,
+   gm_temperature 1.70 %, the frequency 1.713 MHz at its lowest crossing,
+   powerup_wakeup 5.24 us and wakeup_mismatch 5.79 us at three sigma.
+
 2. Amplitude loop
 -----------------
 
@@ -201,6 +240,37 @@ extracted core.
    replica released at ready instead of joined, the wake-up read 4.69 us at
    slow_cold and 3.64 us at fast_hot. The ibs leg adds about 10 uA to the
    settled supply current, 464 uA at typical.
+
+2.5 Loop margin after the linear main pair
+   With the main pair at W 3.55 L 1.5 (1.11), the sign-off run read
+   agc_loop_margin at 44.6 deg at slow_cold against 45 deg, where it had
+   read 49.4 deg. The more linear pair compresses less with amplitude, so
+   the envelope moves more for a change of I_C and the crossover rose to
+   186 kHz to 217 kHz. The same run read agc_overshoot_phase at 20.9 % at
+   worst. C_agc sets both figures in opposite ways, as the table shows
+   (agc_loop and agc_step at slow_cold, signoff sim on copies of the
+   sources of commit ec3af95 with each C_agc, drawn core extracted).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - C_agc
+        - Loop margin
+        - Step overshoot, own time and 0.15, 0.30, 0.45 us later
+      * - 4.5 pF, two 2.25 pF units
+        - 44.6 deg
+        - 3.6, 5.7, 20.9 and 16.1 %
+      * - 4.9 pF, two 2.46 pF units
+        - 46.3 deg
+        - 6.8, 11.3, 28.0 and 23.2 %
+      * - 5.4 pF, two 2.69 pF units
+        - 47.7 deg
+        - 12.7, 17.7, 35.8 and 31.0 %
+      * - 6.75 pF, three 2.25 pF units
+        - 50.9 deg
+        - 31.3, 37.0, 59.4 and 55.1 %
+
+   C_agc is 4.9 pF, and agc_overshoot_phase (2.3) is met with it.
 
 3. AGC
 ------
@@ -451,6 +521,40 @@ extracted core.
    3.72 % (detector bench, 30 samples, typical, schematic), detector_error
    is 1.41 % at typical, and the wake-up at slow_cold reads 3.12 us with
    the crossings within 3.85 us (wakeup bench, extracted core).
+
+5.9 Follower loops without phase margin
+   The class-AB followers that hold zd_i and zd_q at vrd had 0.31 deg,
+   2.71 deg and 1.22 deg of phase margin at typical, slow_cold and
+   fast_hot, and -3.17 deg to 9.91 deg at the temperature and supply
+   extremes (detector_loop bench, detector schematic, commit 6d537a3 with
+   the bench added). Their dri and pgi mirrors idle at 0.4 uA, which puts
+   their poles at 3 MHz to 4 MHz, under a crossover of 8 MHz to 11.5 MHz
+   set by 3.2 pF with 1.5 kohm on zd. The table gives the changes that were
+   run, on both followers alike.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Result
+      * - eleven fold units a side, XDXI and XEXI at L 0.5,
+          6.4 pF with 3.4 kohm, and the trim at thirteen twelfths of an
+          ibd unit
+        - 50.8 deg or more at every corner and crossing, but
+          detector_error_mismatch -3.33 % to 5.22 % against 5 %, and the
+          worst wake-up crossing 5.22 us against 4.05 us
+      * - the same compensation on ten fold units with the old trim
+        - 42.8 deg at typical, reading 4.35 % and 0.99 % to 7.56 % under
+          mismatch
+      * - 12.8 pF with 5.4 kohm
+        - 60 deg or more, but the capacitor took the 2 MHz current off the
+          outputs and the reading was 23 % to 29 % low
+
+   The margin needs the mirror poles above the crossover, and the crossover
+   must stay well above 2 MHz so that zd stays a low impedance for the
+   signal. Raising the mirrors' idle current to move their poles widens the
+   reading's spread under mismatch. None of the changes was kept, and the
+   four follower rows stand in signoff/pending.
 
 6. Measurements
 ---------------

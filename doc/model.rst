@@ -195,8 +195,8 @@ the whole-circuit run stops at 7.2 us.
 ------------------
 
 The table gives the model_frequency figures. Each comes from one run of
-``signoff sim signoff/droq.toml model --corner CORNER --samples 0`` on the
-sources of commit 5c5bace. The model frequency is from the model, the
+the model bench in the sign-off run of signoff/droq.toml on the sources of
+commit 4f6e721. The model frequency is from the model, the
 transistor frequency from the whole circuit with droq_core extracted from
 its drawn layout and the other blocks schematic, and the parameters from
 the same extracted core and schematic blocks.
@@ -209,33 +209,33 @@ the same extracted core and schematic blocks.
      - slow_cold
      - fast_hot
    * - model frequency (model)
-     - 1.9968 MHz
-     - 1.7236 MHz
-     - 2.2891 MHz
+     - 1.9948 MHz
+     - 1.7308 MHz
+     - 2.2609 MHz
    * - transistor frequency (extracted core)
-     - 1.9940 MHz
-     - 1.7162 MHz
-     - 2.2828 MHz
+     - 1.9913 MHz
+     - 1.7260 MHz
+     - 2.2536 MHz
    * - freq_error_pct (limit 3 %)
-     - 0.139 %
-     - 0.432 %
-     - 0.276 %
+     - 0.178 %
+     - 0.277 %
+     - 0.325 %
    * - model amplitude of iout_i
-     - 19.14 uA
-     - 19.15 uA
-     - 19.19 uA
+     - 19.09 uA
+     - 19.06 uA
+     - 19.16 uA
    * - transistor amplitude of iout_i, settled from 4 us
-     - 18.94 uA
-     - 19.04 uA
-     - 19.11 uA
+     - 19.26 uA
+     - 18.76 uA
+     - 19.69 uA
    * - model wake-up
-     - 3.00 us
-     - 3.28 us
-     - 3.17 us
+     - 2.54 us
+     - 2.90 us
+     - 2.37 us
    * - ngspice CPU of the bench
-     - 46 s
-     - 43 s
-     - 53 s
+     - 69 s
+     - 70 s
+     - 69 s
 
 The parameters of those runs follow.
 
@@ -247,53 +247,53 @@ The parameters of those runs follow.
      - slow_cold
      - fast_hot
    * - I_F from droq_bias
-     - 9.64 uA
-     - 7.83 uA
-     - 12.01 uA
+     - 9.69 uA
+     - 7.71 uA
+     - 12.25 uA
    * - gm_iq, gm_qi
-     - 122.7, 122.7 uS
-     - 120.8, 120.7 uS
-     - 123.4, 123.3 uS
+     - 121.3, 121.3 uS
+     - 119.2, 119.1 uS
+     - 121.2, 121.1 uS
    * - c_z_i, c_z_q
-     - 9.568, 9.484 pF
-     - 10.711, 10.617 pF
-     - 8.483, 8.409 pF
+     - 9.581, 9.498 pF
+     - 10.725, 10.632 pF
+     - 8.496, 8.421 pF
    * - phi_iq, phi_qi
-     - 4.55, 4.64 deg
-     - 4.82, 4.91 deg
-     - 4.47, 4.58 deg
+     - 4.54, 4.62 deg
+     - 4.85, 4.92 deg
+     - 4.48, 4.58 deg
    * - i_m
+     - 41.5 uA
      - 31.2 uA
-     - 24.1 uA
-     - 40.7 uA
+     - 54.9 uA
    * - g_p, g_l, i_l
-     - 0.52 uS, 22.7 uS, 6.19 uA
-     - 0.65 uS, 22.3 uS, 4.95 uA
-     - 0.45 uS, 23.0 uS, 7.89 uA
+     - 0.53 uS, 22.8 uS, 6.25 uA
+     - 0.66 uS, 22.1 uS, 4.88 uA
+     - 0.45 uS, 23.2 uS, 8.15 uA
    * - g_c, alpha_c, i_c_pre
-     - 17.0 uS, 0.861, 1.543 uA
-     - 18.2 uS, 0.861, 1.513 uA
-     - 15.3 uS, 0.866, 1.553 uA
+     - 16.9 uS, 0.862, 1.534 uA
+     - 18.1 uS, 0.861, 1.506 uA
+     - 15.2 uS, 0.867, 1.542 uA
    * - c_kick, r_out, v_r
-     - 68 fF, 56.7 kohm, 1.208 V
+     - 68 fF, 56.6 kohm, 1.208 V
      - 77 fF, 60.4 kohm, 1.205 V
-     - 61 fF, 51.3 kohm, 1.215 V
+     - 61 fF, 51.2 kohm, 1.215 V
    * - i_b, a_trip
-     - 1.50 uA, 16.5 uA
-     - 1.41 uA, 16.6 uA
-     - 1.56 uA, 16.5 uA
+     - 1.00 uA, 16.4 uA
+     - 0.94 uA, 16.5 uA
+     - 1.04 uA, 16.5 uA
    * - g_det, a_0
-     - -16.8 mV/uA, 19.74 uA
-     - -18.1 mV/uA, 19.66 uA
-     - -15.2 mV/uA, 19.86 uA
+     - -16.8 mV/uA, 19.75 uA
+     - -18.2 mV/uA, 19.67 uA
+     - -15.2 mV/uA, 19.88 uA
    * - k_i, k_p
-     - 2.36 A/s/V, 4.42 uA/V
-     - 2.50 A/s/V, 5.54 uA/V
-     - 2.17 A/s/V, 3.29 uA/V
+     - 2.15 A/s/V, 4.42 uA/V
+     - 2.28 A/s/V, 5.55 uA/V
+     - 1.97 A/s/V, 3.29 uA/V
    * - v_os, v_ota_up, v_ota_down
-     - 2.7, 53, 74 mV
-     - 3.2, 33, 81 mV
-     - 2.1, 104, 124 mV
+     - 2.7, 52, 77 mV
+     - 3.2, 32, 88 mV
+     - 2.1, 104, 137 mV
    * - t_ready, t_arm, t_join
      - 0.65, 0.70, 0.41 us
      - 0.82, 0.74, 0.50 us
@@ -323,8 +323,8 @@ corner, and its second line the columns.
        sampled 64 times a period, against its fundamental
 
 The table gives the figures of the one ``make records`` run on the sources
-of commit 5c5bace, all from the model. The wake-up is counted with the
-wakeup bench's rule from the enable edge.
+of commit 4f6e721 (inside make datasheet), all from the model. The wake-up
+is counted with the wakeup bench's rule from the enable edge.
 
 .. list-table::
    :header-rows: 1
@@ -334,40 +334,41 @@ wakeup bench's rule from the enable edge.
      - slow_cold
      - fast_hot
    * - wake-up with boost
-     - 3.01 us
-     - 3.29 us
-     - 3.17 us
+     - 2.54 us
+     - 2.90 us
+     - 2.37 us
    * - wake-up with boost_dis high
-     - 7.80 us
-     - 7.58 us
-     - 7.65 us
+     - 7.98 us
+     - 7.72 us
+     - 7.90 us
    * - THD of iout_i, 10 harmonics
-     - -42.3 dBc
-     - -38.1 dBc
-     - -46.2 dBc
+     - -45.3 dBc
+     - -41.8 dBc
+     - -48.4 dBc
 
-The transistors were run at typical only for this comparison, with
-droq_core extracted and the other blocks schematic. The wakeup bench on
-commit aa74908 gave 2.93 us with the boost, and the unboosted bench
-(``signoff sim runs/unboosted.toml unboosted --corner typical``) on the
-sources of commit 5c5bace gave 6.16 us with boost_dis high. The model's
-boosted wake-up is 0.07 us longer, and its unboosted wake-up 1.64 us
-longer.
+The transistors were run on the same sources with droq_core extracted and
+the other blocks schematic. At typical the sign-off run's wakeup bench gave
+3.39 us with the boost, and the unboosted bench (``signoff sim
+runs/unboosted.toml unboosted``, in make datasheet) gave 6.27 us with
+boost_dis high. The model's boosted wake-up is 0.85 us shorter, and its
+unboosted wake-up 1.71 us longer.
 
 7. Differences from the transistors
 -----------------------------------
 
 The points below were seen by comparing the model's runs with the
-transistor runs of section 6 at typical, and are not mended.
+transistor runs at typical, and are not mended.
 
 - In the whole circuit the outputs carry a common transient of 12 uA to
   18 uA near 0.45 us after the enable edge, and the oscillation starts from
   about 5 uA before 0.8 us. The model starts from its kick alone, about
-  3 uA, at 0.85 us (t_ready of 0.65 us from droq_bias with bench loads), so
-  its envelope runs about 0.5 us behind during the growth.
-- Without the boost the model overshoots to 23.9 uA, against 23.3 uA, and
-  falls back more slowly, so its unboosted wake-up is 7.80 us against
-  6.16 us.
+  3 uA, at 0.85 us (t_ready of 0.65 us from droq_bias with bench loads).
+  In the records of commit 5c5bace its envelope ran about 0.5 us behind
+  during the growth. On commit 4f6e721 the model settles 0.85 us before
+  the transistors (section 6).
+- Without the boost the model falls back more slowly after its overshoot
+  (23.9 uA against 23.3 uA in the records of commit 5c5bace), so its
+  unboosted wake-up is 7.98 us against 6.27 us.
 - The detector of the plan holds the largest of the four rectified phases.
   droq_detector, and so the model, holds each of the four and reads their
   mean.

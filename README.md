@@ -55,9 +55,9 @@ The table gives each pin of the droq subcircuit with what it needs.
 
 | Pin | Direction | Level | Needs |
 |---|---|---|---|
-| vdd | supply | 1.62 V to 1.98 V | about 470 uA settled at typical (CI run on a1b87de); a ramp from 0 V with en high restarts as an enable edge once a supply-good detector trips (about 1.56 V at ss and -20 C), for a ramp of 10 us. At sf and -20 C the detector trips above 1.62 V, so the block stays powered down at the lowest supply there (skewed corner, not signed off) |
+| vdd | supply | 1.62 V to 1.98 V | about 488 uA settled at typical (sign-off run on 4f6e721); a ramp from 0 V with en high restarts as an enable edge once a supply-good detector trips (about 1.56 V at ss and -20 C), for a ramp of 10 us. At sf and -20 C the detector trips above 1.62 V, so the block stays powered down at the lowest supply there (skewed corner, not signed off) |
 | vss | supply | 0 V | substrate and ground |
-| en | input | CMOS, vss or vdd | high runs, low powers down; ready rises about 0.1 us later than the 0.39 us to 0.72 us after the rising edge that make crossings measured before the ready capacitor grew to 0.59 pF (bias_block, doc/failures.rst 4.17), and 0.75 us to 0.80 us after the supply-good trip in the powerup bench (CI run on a1b87de) |
+| en | input | CMOS, vss or vdd | high runs, low powers down; ready rises 0.48 us to 0.86 us after the rising edge over the crossings (bias_block in make crossings on commit 4f6e721), and 0.75 us to 0.80 us after the supply-good trip in the powerup bench (sign-off run on 4f6e721) |
 | boost_dis | input | CMOS, vss or vdd | low for normal use; high removes the boost for the unboosted comparison |
 | iref | input | 0.63 V to 0.70 V at 10 uA (powerdown bench at the three corners, schematic) | 10 uA sunk into an NMOS diode that is never gated, so the pin never floats up into a junction; the source must drive it before vdd is up and hold it in power-down |
 | iout_i | output | DC at vo, near vr (1.12 V to 1.30 V over the crossings) | in-phase current, 20 uA peak |
@@ -104,7 +104,7 @@ place of spice/droq_core.spice.
 ## 4. Results
 
 The figures below come from `signoff run signoff/droq.toml` on the sources
-of commit 53fda4f, after which no netlist, bench or row changed, with the
+of commit 4f6e721, with the
 drawn core extracted
 from build/layout/droq_core.gds and the bias, detector and AGC schematic
 with estimated wire loads. Each figure is the worst over the corners or
@@ -116,64 +116,70 @@ marked pending stand in signoff/pending (section 5).
 
 | Row | Limit | Worst figure | Range | State |
 |---|---|---|---|---|
-| wakeup | at most 6 us | 3.82 us at fast_hot | 2.83 to 3.82 us | met |
-| phase_error | at most 2 deg | 0.170 deg at fast_hot | 0.116 to 0.170 deg | met |
-| phase_error_mismatch | -3 to 3 deg | -0.588 deg at typical, 3sigma of 30 samples | -0.588 to 0.311 deg | met |
-| amplitude_i | 17 to 23 uA | 18.8 uA at fast_hot | 18.8 to 19.3 uA | met |
-| amplitude_q | 17 to 23 uA | 18.9 uA at fast_hot | 18.9 to 19.4 uA | met |
-| thd_i | at most -34 dBc | -35.7 dBc at slow_cold | -43.5 to -35.7 dBc | met |
-| thd_q | at most -34 dBc | -35.2 dBc at slow_cold | -44.4 to -35.2 dBc | met |
-| supply_current | at most 500 uA at typical | 470 uA at typical | | met |
-| powerdown_current | at most 1 uA at fast_hot | 0.456 uA at fast_hot | | met |
-| frequency_typical | 1.94 to 2.06 MHz at typical | 1.994 MHz at typical | | met |
-| frequency | 1.7 to 2.3 MHz | 1.715 MHz at slow_cold | 1.715 to 2.28 MHz | met |
-| frequency_spread (stretch) | 1.88 to 2.12 MHz | 1.715 MHz at slow_cold | 1.715 to 2.28 MHz | missed, gates nothing |
-| input_loop_margin | at least 45 deg | 54.1 deg at slow_cold | 54.1 to 80.5 deg | met |
-| agc_overshoot | at most 30 % | 26.6 % at slow_cold | 3.80 to 26.6 % | met |
-| model_frequency | at most 3 % | 0.432 % at slow_cold | 0.139 to 0.432 % | met |
-| dac_logic_bench | at most 0 failures | 0 failures | | met |
-| dac_reset | at most 0 outputs | 0 outputs | | met |
-| dac_route | at most 0 violations | 0 violations | | met |
-| dac_slack_slow | at least 0 ns | 0.570 ns | | met |
-| dac_slack_fast | at least 0 ns | 0.170 ns | | met |
-| rewake | at most 6 us | 3.66 us at fast_hot | 1.31 to 3.66 us | met |
+| wakeup | at most 6 us | 3.39 us at typical | 2.18 to 3.39 us | met |
+| phase_error | at most 2 deg | 0.193 deg at fast_hot | 0.124 to 0.193 deg | met |
+| phase_error_mismatch | -3 to 3 deg | -0.527 deg at typical, 3sigma of 30 samples | -0.527 to 0.216 deg | met |
+| amplitude_i | 17 to 23 uA | 18.8 uA at fast_hot | 18.8 to 19.2 uA | met |
+| amplitude_q | 17 to 23 uA | 19.0 uA at fast_hot | 19.0 to 19.3 uA | met |
+| thd_i | at most -34 dBc | -38.2 dBc at slow_cold | -44.6 to -38.2 dBc | met |
+| thd_q | at most -34 dBc | -37.9 dBc at slow_cold | -45.7 to -37.9 dBc | met |
+| supply_current | at most 500 uA at typical | 488 uA at typical |  | met |
+| powerdown_current | at most 1 uA at fast_hot | 0.456 uA at fast_hot |  | met |
+| frequency_typical | 1.94 to 2.06 MHz at typical | 1.992 MHz at typical |  | met |
+| frequency | 1.7 to 2.3 MHz | 1.725 MHz at slow_cold | 1.725 to 2.255 MHz | met |
+| frequency_spread (stretch) | 1.88 to 2.12 MHz | 1.725 MHz at slow_cold | 1.725 to 2.255 MHz | missed, gates nothing |
+| input_loop_margin | at least 45 deg | 52.2 deg at slow_cold | 52.2 to 79.4 deg | met |
+| agc_overshoot | at most 30 % | 6.78 % at slow_cold | 4.77 to 6.78 % | met |
+| model_frequency | at most 3 % | 0.325 % at fast_hot | 0.178 to 0.325 % | met |
+| dac_logic_bench | at most 0 failures | 0 failures |  | met |
+| dac_reset | at most 0 outputs | 0 outputs |  | met |
+| dac_route | at most 0 violations | 0 violations |  | met |
+| dac_slack_slow | at least 0 ns | 0.570 ns |  | met |
+| dac_slack_fast | at least 0 ns | 0.170 ns |  | met |
+| rewake | at most 6 us | 2.57 us at slow_cold | 1.76 to 2.57 us | met |
 | detector_error | -5 to 5 % | 1.85 % at fast_hot | 1.41 to 1.85 % | met |
-| output_headroom | at least 0 mV | 200 mV at slow_cold | 200 to 451 mV | met |
-| output_headroom_mismatch | at least 0 mV | 186 mV at typical, 3sigma of 30 samples | 186 to 430 mV | met |
-| frequency_crossings | 1.7 to 2.3 MHz | 1.715 MHz at slow_cold temp=-20 vdd=1.62 | 1.715 to 2.28 MHz | met |
-| wakeup_crossings | at most 6 us | 4.05 us at slow_cold temp=85 vdd=1.98 | 2.50 to 4.05 us | met |
-| amplitude_i_crossings | 17 to 23 uA | 18.8 uA at fast_hot temp=85 vdd=1.98 | 18.8 to 19.6 uA | met |
-| amplitude_q_crossings | 17 to 23 uA | 18.9 uA at fast_hot temp=85 vdd=1.98 | 18.9 to 19.6 uA | met |
+| output_headroom | at least 0 mV | 198 mV at slow_cold | 198 to 452 mV | met |
+| output_headroom_mismatch | at least 0 mV | 152 mV at typical, 3sigma of 30 samples | 152 to 436 mV | met |
+| frequency_crossings | 1.7 to 2.3 MHz | 1.713 MHz at slow_cold temp=85 vdd=1.62 | 1.713 to 2.255 MHz | met |
+| wakeup_crossings | at most 6 us | 4.48 us at fast_hot temp=-20 vdd=1.98 | 1.75 to 4.48 us | met |
+| amplitude_i_crossings | 17 to 23 uA | 18.8 uA at fast_hot temp=-20 vdd=1.98 | 18.8 to 19.6 uA | met |
+| amplitude_q_crossings | 17 to 23 uA | 18.9 uA at fast_hot temp=-20 vdd=1.98 | 18.9 to 19.7 uA | met |
+| thd_i_crossings | at most -34 dBc | -36.3 dBc at fast_hot temp=-20 vdd=1.62 | -44.6 to -36.3 dBc | met |
+| thd_q_crossings | at most -34 dBc | -36.1 dBc at fast_hot temp=-20 vdd=1.62 | -45.7 to -36.1 dBc | met |
 | detector_error_crossings | -5 to 5 % | 2.77 % at fast_hot temp=85 vdd=1.62 | 1.28 to 2.77 % | met |
-| gm_temperature | at most 2 % at typical | 1.20 % at typical | | met |
-| slope_loop_margin | at least 45 deg | 83.4 deg at fast_hot | 83.4 to 84.8 deg | met |
-| bias_startup | -3 to 3 % | 0.786 % at typical | -0.717 to 0.786 % | met |
+| gm_temperature | at most 2 % at typical | 1.70 % at typical |  | met |
+| follower_i_loop_margin | at least 45 deg | 0.311 deg at typical | 0.311 to 2.71 deg | missed (pending) |
+| follower_q_loop_margin | at least 45 deg | 0.311 deg at typical | 0.311 to 2.71 deg | missed (pending) |
+| follower_i_loop_margin_crossings | at least 45 deg | -3.17 deg at fast_hot temp=-20 vdd=1.62 | -3.17 to 9.91 deg | missed (pending) |
+| follower_q_loop_margin_crossings | at least 45 deg | -3.17 deg at fast_hot temp=-20 vdd=1.62 | -3.17 to 9.91 deg | missed (pending) |
+| slope_loop_margin | at least 45 deg | 83.5 deg at fast_hot | 83.5 to 84.9 deg | met |
+| bias_startup | -3 to 3 % | -0.894 % at fast_hot | -0.894 to 0.784 % | met |
 | slope_startup | -3 to 3 % | 0.015 % at typical | 0.000 to 0.015 % | met |
-| if_mismatch | at most 2 % sigma/mean | 1.3 % at typical, sigma/mean of 30 samples | | met |
-| powerup_wakeup (10 us ramp) | at most 6 us | 5.89 us at typical | 1.56 to 5.89 us | met |
-| reenable_wakeup | at most 6 us | 3.76 us at fast_hot | 1.41 to 3.76 us | met |
-| short_enable_wakeup | at most 6 us | 3.76 us at fast_hot | 2.77 to 3.76 us | met |
-| agc_overshoot_phase | at most 30 % | 40.9 % at slow_cold step_at=10.45u | 3.81 to 40.9 % | missed (pending) |
-| agc_loop_margin | at least 45 deg | 49.4 deg at slow_cold | 49.4 to 51.6 deg | met |
+| if_mismatch | at most 2 % sigma/mean | 1.3 % at typical, sigma/mean of 30 samples |  | met |
+| powerup_wakeup (10 us ramp) | at most 6 us | 5.24 us at typical | 0.791 to 5.24 us | met |
+| reenable_wakeup | at most 6 us | 3.55 us at typical | 2.25 to 3.55 us | met |
+| short_enable_wakeup | at most 6 us | 3.34 us at typical | 2.15 to 3.34 us | met |
+| agc_overshoot_phase | at most 30 % | 28.0 % at slow_cold step_at=10.3u | 4.60 to 28.0 % | met |
+| agc_loop_margin | at least 45 deg | 46.3 deg at slow_cold | 46.3 to 50.3 deg | met |
 | detector_error_mismatch | -5 to 5 % | 3.72 % at typical, 3sigma of 30 samples | -1.32 to 3.72 % | met |
-| amplitude_i_mismatch | 17 to 23 uA | 17.8 uA at typical, 3sigma of 30 samples | 17.8 to 20.4 uA | met |
-| amplitude_q_mismatch | 17 to 23 uA | 18.0 uA at typical, 3sigma of 30 samples | 18.0 to 20.5 uA | met |
-| wakeup_mismatch | at most 6 us | 4.75 us at typical, 3sigma of 30 samples | 1.48 to 4.75 us | met |
-| agc_offset | at most 10 mV sigma | 4.71 mV at typical, sigma of 30 samples | | met |
+| amplitude_i_mismatch | 17 to 23 uA | 17.7 uA at typical, 3sigma of 30 samples | 17.7 to 20.2 uA | met |
+| amplitude_q_mismatch | 17 to 23 uA | 17.8 uA at typical, 3sigma of 30 samples | 17.8 to 20.3 uA | met |
+| wakeup_mismatch | at most 6 us | 5.79 us at typical, 3sigma of 30 samples | -0.085 to 5.79 us | met |
+| agc_offset | at most 10 mV sigma | 4.71 mV at typical, sigma of 30 samples |  | met |
 
-The drawn core signs off on its own in signoff/droq_core.toml (CI run on
-commit a1b87de, the core unchanged since), with zero DRC errors, an LVS match, core_phase_error 0.40 deg to
-0.43 deg at the three corners, and an area of 88,697 um2. The last line of
+The drawn core signs off on its own in signoff/droq_core.toml (run on
+commit 4f6e721), with zero DRC errors, an LVS match, core_phase_error
+0.43 deg to 0.45 deg at the three corners, and an area of 90,378 um2. The last line of
 that run is SIGNOFF PASS. The run of signoff/droq.toml ends in SIGNOFF
 OPEN, because every row that it misses is on the pending list.
 
-Two wake-up rows hold with little margin. powerup_wakeup reads 5.89 us at
-typical and 5.42 us at slow_cold. In that bench the clamps open while vdd
-is still ramping, and the envelope overshoots after the boost and rings
-below the target before it settles (doc/failures.rst, 4.16 and 4.17). The
-wake-up at slow_cold rings the same way on a settled supply, so its figure
-moved between 2.8 us and 5.0 us with small changes of the bias during this
-work (doc/failures.rst, 2.3).
+Two wake-up rows hold with little margin. powerup_wakeup reads 5.24 us at
+typical. In that bench the clamps open while vdd is still ramping, and the
+envelope overshoots after the boost and rings below the target before it
+settles (doc/failures.rst, 4.16 and 4.17). wakeup_mismatch reads 5.79 us at
+three sigma over 30 samples at typical. agc_overshoot_phase reads 28.0 % at
+slow_cold against 30 %, and agc_loop_margin 46.3 deg there against 45 deg.
+C_agc trades one against the other (doc/failures.rst, 2.5).
 
 ## 5. Open items
 
@@ -188,17 +194,19 @@ sign-off from a release.
   (doc/failures.rst, 8.4 and 8.5). Its code register is built, and its
   rows dac_logic_bench, dac_reset, dac_route, dac_slack_slow and
   dac_slack_fast are met.
-- agc_overshoot_phase. The agc_overshoot row is met at the bench's own step
-  time, but at slow_cold the same iref step moved 0.15 us, 0.30 us and
-  0.45 us later reads 26.4 %, 39.1 % and 40.9 % against 30 % (CI run on
-  commit a1b87de, drawn core extracted). Three filters that spread the
-  step inside droq_bias were tried and not kept (doc/failures.rst, 2.3).
+- follower_i_loop_margin, follower_q_loop_margin and their crossing rows.
+  The class-AB followers that hold zd_i and zd_q at vrd in droq_detector
+  have almost no phase margin, from -3 deg to 10 deg over the corners and
+  crossings against 45 deg (detector_loop bench). The compensation that met
+  45 deg everywhere widened detector_error_mismatch past 5 %, so it was not
+  kept (doc/failures.rst, 5.9). The settled outputs meet their rows,
+  because the follower there runs large-signal on the 2 MHz current.
 - first_power_up. An enable within about 31 ms of the first power-up does
   not settle in 6 us while the electrodes charge (section 2). No row holds
   it yet.
 - crossings_slow_cold_passives_low. In make crossings at ss, 1.62 V, -20 C
-  with low resistors and MIM, the frequency is 1.680 MHz and THD is
-  -29.9 dBc (wakeup bench on commit 7df3fd2, drawn core extracted,
+  with low resistors and MIM, THD is -33.0 dBc and -32.9 dBc against
+  -34 dBc (wakeup bench on commit 4f6e721, drawn core extracted,
   doc/crossings.rst). No sign-off corner reaches this crossing.
 
 ## 6. Getting started
@@ -230,7 +238,7 @@ The make targets below run longer records outside CI.
 |---|---|---|
 | make crossings | each block's shortest bench at slow and cold, fast and hot at 1.62 V, and passives against transistors | doc/crossings.rst |
 | make first-power-up | electrode charge after the first power-up, and wake-up against the electrode voltage | section 2 of this file |
-| make unboosted | the 40 us wake-up with boost_dis high at the three corners | 6.16 us, 3.10 us and 8.23 us at typical, slow_cold and fast_hot on commit 53fda4f, against 2.93 us, 2.83 us and 3.82 us with the boost (doc/datasheet.rst, section 5) |
+| make unboosted | the 40 us wake-up with boost_dis high at the three corners | 6.27 us, 2.91 us and 8.24 us at typical, slow_cold and fast_hot on commit 4f6e721, against 3.39 us, 3.30 us and 2.18 us with the boost (doc/datasheet.rst, section 5) |
 | make records | the model's 40 us wake-up with and without the boost and its 240 us spectrum at the three corners, parameters from the block benches at each corner | build/records/, doc/model.rst, section 6 |
 | make margins | operating-point margins of the core at slow_cold | doc/design_review.rst, finding C6 |
 | make preset | the AGC preset at the crossings, and its spread over 30 fixed seeds of droq_bias and droq_agc alone | doc/failures.rst, 2.4 |
