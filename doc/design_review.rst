@@ -577,8 +577,8 @@ misleads a user without missing a row.
      - H
      - The detector's input followers had -3 to 10 deg of phase margin over
        the corners and crossings, and no row measured them.
-     - Follower loop rows added; the compensation tried failed
-       detector_error_mismatch
+     - Follower loop rows added; seven compensations tried, none kept
+       (reading or wake-up)
      - Open, pending
    * - S3
      - L

@@ -527,10 +527,20 @@ extracted core.
    2.71 deg and 1.22 deg of phase margin at typical, slow_cold and
    fast_hot, and -3.17 deg to 9.91 deg at the temperature and supply
    extremes (detector_loop bench, detector schematic, commit 6d537a3 with
-   the bench added). Their dri and pgi mirrors idle at 0.4 uA, which puts
+   the bench added). Their dri and pgi mirrors idled at 0.4 uA, which put
    their poles at 3 MHz to 4 MHz, under a crossover of 8 MHz to 11.5 MHz
-   set by 3.2 pF with 1.5 kohm on zd. The table gives the changes that were
-   run, on both followers alike.
+   set by 3.2 pF with 1.5 kohm on zd.
+
+   The crossover cannot simply move down. The capacitor on zd takes the
+   share of the 2 MHz current that the loop gain leaves, and zd swings
+   about 65 mV at the 20 uA peak, so every picofarad and every kohm in
+   series moves the reading, and moves it more where the swing differs.
+   The table gives the changes that were run, on both followers alike. The
+   first three ran in signoff sim on uncommitted copies of commit 6d537a3.
+   The others ran on the detector_loop and detector decks that signoff sim
+   wrote for commit 5ac21c5, with droq_detector edited in the run's copy
+   and the loop read at zd_i by the bench's own method, all on the
+   schematic.
 
    .. list-table::
       :header-rows: 1
@@ -549,12 +559,77 @@ extracted core.
       * - 12.8 pF with 5.4 kohm
         - 60 deg or more, but the capacitor took the 2 MHz current off the
           outputs and the reading was 23 % to 29 % low
+      * - ten fold units, 10 pF with 4.8 kohm, a zero on the mirror poles
+        - 51.2 deg at worst, but the holds read 11 % lower and the reading
+          15.0 % at typical, more than the trim can return
+      * - mirror units on dri and pgi at half their W and L, with 10 pF and
+          1.5 kohm
+        - 48.0 deg at worst, but the reading moved to 13.7 % to 25.4 %
+          over the corners and crossings
+      * - twelve fold units, 6.5 pF with 2.4 kohm
+        - 51.2 deg at worst, but with 1.2 uA of mirror idle the other half
+          still conducts at the peak, and the reading at typical and -20 C
+          was 0.70 % at 1.62 V and -5.74 % at 1.98 V
+      * - eleven fold units, 8.2 pF with 2.4 kohm, old trim
+        - 49.5 deg at worst, reading 3.12 % to 7.10 % over the corners and
+          crossings and 0.29 % to 8.62 % under mismatch (signoff sim)
 
-   The margin needs the mirror poles above the crossover, and the crossover
-   must stay well above 2 MHz so that zd stays a low impedance for the
-   signal. Raising the mirrors' idle current to move their poles widens the
-   reading's spread under mismatch. None of the changes was kept, and the
-   four follower rows stand in signoff/pending.
+   The last went furthest, with the trim at seven sixths of an ibd unit,
+   the latch sinks smaller by as much so that the latch trips at the same
+   amplitude, and zd parked on vrd in power-down. Without the parking its
+   whole-circuit run woke in 7.89 us at slow_cold, -20 C, 1.98 V (wakeup
+   bench, signoff sim): charging the 8.2 pF from near 0 V at enable drove
+   a pulse through the negative half that lifted its holds, and the latch
+   set with the envelope at 6.5 uA. Parked, that crossing woke in 4.30 us,
+   and a longer arm delay (0.4 pF on arm) instead read 5.08 us.
+
+   With the parking, a sign-off run of signoff/droq.toml on commit 5ac21c5
+   with this change and its pending rows removed (drawn core extracted,
+   other blocks schematic, not merged) ended SIGNOFF PASS. The follower margins
+   read 52.5 deg at worst over the corners and 49.5 deg over the crossings,
+   detector_error_mismatch -4.40 % to 3.67 %, agc_overshoot_phase 23.8 %
+   and wakeup_mismatch 5.51 us. But the wake-up lost much of its room. The
+   table compares its wake-up rows with those of the sign-off run on
+   commit 4f6e721.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Commit 4f6e721
+        - With the change
+      * - wakeup, worst corner
+        - 3.39 us
+        - 5.01 us
+      * - wakeup_crossings
+        - 4.48 us
+        - 5.31 us
+      * - powerup_wakeup
+        - 5.24 us
+        - 5.47 us
+      * - reenable_wakeup
+        - 3.55 us
+        - 5.64 us
+      * - short_enable_wakeup
+        - 3.34 us
+        - 4.97 us
+
+   The temperature sweep of make datasheet on the changed sources found the
+   wake-up past 6 us inside the operating range, 6.80 us at typical, 5 C,
+   1.62 V, and 6.63 us and 6.76 us at fast_hot, 1.62 V, 5 C and 27 C
+   (6.04 us at 55 C). The same decks with the detector of commit 5ac21c5
+   read 5.20 us, 3.13 us and 4.97 us. With 0.8 uA of mirror idle the holds read the idle copy at
+   small amplitudes, so the latch trips at a different point of the growth.
+   In copies of those decks, latch sinks of 7.5 uA and 6.9 uA in place of
+   8.1 uA brought fast_hot from 5.01 us to 4.41 us and 2.02 us, but left
+   the 1.62 V cases at 6.2 us to 6.9 us, where the envelope overshoots to
+   31 uA before the latch sets.
+
+   None of the changes was kept, and the four follower rows stand in
+   signoff/pending. Each change that met 45 deg either moved the reading
+   past what the trim returns or cost the wake-up its room at 1.62 V. A
+   fix needs the mirror poles above the crossover without the idle copy
+   reaching the holds, which the present follower does not give.
 
 6. Measurements
 ---------------

@@ -197,10 +197,12 @@ sign-off from a release.
 - follower_i_loop_margin, follower_q_loop_margin and their crossing rows.
   The class-AB followers that hold zd_i and zd_q at vrd in droq_detector
   have almost no phase margin, from -3 deg to 10 deg over the corners and
-  crossings against 45 deg (detector_loop bench). The compensation that met
-  45 deg everywhere widened detector_error_mismatch past 5 %, so it was not
-  kept (doc/failures.rst, 5.9). The settled outputs meet their rows,
-  because the follower there runs large-signal on the 2 MHz current.
+  crossings against 45 deg (detector_loop bench). Seven compensations are
+  recorded in doc/failures.rst, 5.9. The one that went furthest met 45 deg
+  everywhere and every row of a sign-off run, but its wake-up passed 6 us
+  at 1.62 V between 5 C and 27 C, so none was kept. The settled outputs
+  meet their rows, because the follower there runs large-signal on the
+  2 MHz current.
 - first_power_up. An enable within about 31 ms of the first power-up does
   not settle in 6 us while the electrodes charge (section 2). No row holds
   it yet.
