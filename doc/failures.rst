@@ -536,11 +536,12 @@ extracted core.
    about 65 mV at the 20 uA peak, so every picofarad and every kohm in
    series moves the reading, and moves it more where the swing differs.
    The table gives the changes that were run, on both followers alike. The
-   first three ran in signoff sim on uncommitted copies of commit 6d537a3.
-   The others ran on the detector_loop and detector decks that signoff sim
-   wrote for commit 5ac21c5, with droq_detector edited in the run's copy
-   and the loop read at zd_i by the bench's own method, all on the
-   schematic.
+   first three ran on commit 6d537a3 with the bench added: the first, and
+   the mismatch run of the second, in signoff sim, and the rest in ngspice
+   on copies of signoff's run folders with the cell edited. The others ran
+   on the detector_loop and detector decks that signoff sim wrote for
+   commit 5ac21c5, with droq_detector edited in the run's copy and the loop
+   read at zd_i by the bench's own method, all on the schematic.
 
    .. list-table::
       :header-rows: 1
@@ -585,12 +586,12 @@ extracted core.
 
    With the parking, a sign-off run of signoff/droq.toml on commit 5ac21c5
    with this change and its pending rows removed (drawn core extracted,
-   other blocks schematic, not merged) ended SIGNOFF PASS. The follower margins
-   read 52.5 deg at worst over the corners and 49.5 deg over the crossings,
-   detector_error_mismatch -4.40 % to 3.67 %, agc_overshoot_phase 23.8 %
-   and wakeup_mismatch 5.51 us. But the wake-up lost much of its room. The
-   table compares its wake-up rows with those of the sign-off run on
-   commit 4f6e721.
+   other blocks schematic, not merged) ended SIGNOFF PASS. The follower
+   margins read 52.5 deg at worst over the corners and 49.5 deg over the
+   crossings, detector_error_mismatch -4.40 % to 3.67 %,
+   agc_overshoot_phase 23.8 % and wakeup_mismatch 5.51 us. But the wake-up
+   lost much of its room. The table compares its wake-up rows with those
+   of the sign-off run on commit 4f6e721.
 
    .. list-table::
       :header-rows: 1
@@ -618,8 +619,9 @@ extracted core.
    wake-up past 6 us inside the operating range, 6.80 us at typical, 5 C,
    1.62 V, and 6.63 us and 6.76 us at fast_hot, 1.62 V, 5 C and 27 C
    (6.04 us at 55 C). The same decks with the detector of commit 5ac21c5
-   read 5.20 us, 3.13 us and 4.97 us. With 0.8 uA of mirror idle the holds read the idle copy at
-   small amplitudes, so the latch trips at a different point of the growth.
+   read 5.20 us, 3.13 us and 4.97 us. With 0.8 uA of mirror idle the holds
+   read the idle copy at small amplitudes, so the latch trips at a
+   different point of the growth.
    In copies of those decks, latch sinks of 7.5 uA and 6.9 uA in place of
    8.1 uA brought fast_hot from 5.01 us to 4.41 us and 2.02 us, but left
    the 1.62 V cases at 6.2 us to 6.9 us, where the envelope overshoots to
